@@ -1,0 +1,162 @@
+`timescale 1ns / 1ps
+
+module biera_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [6:0]  cmp,
+
+    output logic        a_vin,
+    output logic        a_top,
+    output logic        a_amp,
+    output logic        a_cfr,
+    output logic        a_out,
+    output logic        a_park,
+    output logic        a_xv,
+    output logic [6:0]  a_hi,
+    output logic [6:0]  a_lo,
+    output logic        b_top,
+    output logic        b_amp,
+    output logic        b_cfr,
+    output logic        b_out,
+    output logic        b_park,
+    output logic        b_xv,
+    output logic [6:0]  b_hi,
+    output logic [6:0]  b_lo,
+    output logic        amp_rst,
+    output logic        out_short,
+    output logic        cm_share,
+    output logic        cm_charge,
+    output logic        mux_in,
+    output logic        mux_out,
+    output logic        c_gate,
+    output logic        c_sig,
+    output logic        c_tap,
+    output logic        strobe,
+
+    output logic [9:0]  code,
+    output logic        code_valid,
+    output logic [15:0] estimate
+);
+
+    localparam int CYCLES = 100;
+
+    // step weights, round(2^14 * 0.125 / 5.70^(k-1))
+    localparam logic signed [15:0] K1 = 16'sd2048;
+    localparam logic signed [15:0] K2 = 16'sd359;
+    localparam logic signed [15:0] K3 = 16'sd63;
+    localparam logic signed [15:0] K4 = 16'sd11;
+
+    logic [6:0] cycle, next;
+    logic [6:0] d1, d2, d3, d4;
+    logic       sampled;
+
+    assign next = (cycle == 7'(CYCLES - 1)) ? 7'd0 : cycle + 7'd1;
+
+    function automatic logic during(input logic [6:0] n, input int first, input int last);
+        return (int'(n) >= first) && (int'(n) <= last);
+    endfunction
+
+    // (2 ones - 7) weight, whatever the order of the fired comparators
+    function automatic logic signed [15:0] weighted(input logic [6:0] bits, input logic signed [15:0] weight);
+        logic signed [15:0] level;
+        level = -16'sd7;
+        for (int k = 0; k < 7; k++)
+            if (bits[k]) level = level + 16'sd2;
+        return level * weight;
+    endfunction
+
+    // the sum is at most 7 * 2481 = 17367 in magnitude, so 16 bits hold it
+    logic signed [15:0] sum;
+    logic signed [15:0] rounded;
+    logic signed [15:0] offset_code;
+    assign sum = weighted(d1, K1) + weighted(d2, K2) + weighted(d3, K3) + weighted(d4, K4);
+    assign rounded = (sum + 16'sd16) >>> 5;
+    assign offset_code = rounded + 16'sd512;
+
+    // sequence counter and decisions
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle   <= 7'(CYCLES - 1);
+            d1      <= '0;
+            d2      <= '0;
+            d3      <= '0;
+            d4      <= '0;
+            sampled <= 1'b0;
+        end else begin
+            cycle <= next;
+            if (next == 7'd54) d1 <= cmp;
+            if (next == 7'd69) d2 <= cmp;
+            if (next == 7'd84) d3 <= cmp;
+            if (next == 7'd99) d4 <= cmp;
+            if (next == 7'd50) sampled <= 1'b1;
+        end
+    end
+
+    // code rebuild
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code       <= 10'd512;
+            code_valid <= 1'b0;
+            estimate   <= '0;
+        end else begin
+            code_valid <= (next == 7'd0) && sampled;
+            if (next == 7'd0 && sampled) begin
+                estimate <= sum;
+                if (offset_code < 16'sd0)
+                    code <= 10'd0;
+                else if (offset_code > 16'sd1023)
+                    code <= 10'd1023;
+                else
+                    code <= offset_code[9:0];
+            end
+        end
+    end
+
+    // switch phases, registered so that every control changes right after its edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            {a_vin, a_top, a_cfr, amp_rst, out_short, cm_share, mux_in} <= '1;
+            {a_amp, a_out, a_park, a_xv} <= '0;
+            {b_top, b_cfr, b_park, b_xv} <= '1;
+            {b_amp, b_out} <= '0;
+            {cm_charge, mux_out, c_gate, c_sig, c_tap, strobe} <= '0;
+            {a_hi, a_lo, b_hi, b_lo} <= '0;
+        end else begin
+            a_vin  <= during(next, 97, 99) || during(next, 0, 50);
+            a_top  <= during(next, 97, 99) || during(next, 0, 49) || during(next, 67, 79);
+            a_cfr  <= during(next, 97, 99) || during(next, 0, 53) || during(next, 67, 83);
+            a_amp  <= during(next, 55, 65) || during(next, 85, 95);
+            a_out  <= during(next, 70, 80);
+            a_park <= during(next, 67, 68);
+            a_xv   <= during(next, 55, 68) || during(next, 85, 95);
+
+            b_top  <= during(next, 82, 99) || during(next, 0, 64);
+            b_cfr  <= during(next, 82, 99) || during(next, 0, 68);
+            b_park <= during(next, 82, 99) || during(next, 0, 53);
+            b_xv   <= during(next, 70, 99) || during(next, 0, 53);
+            b_out  <= during(next, 55, 65);
+            b_amp  <= during(next, 70, 80);
+
+            // dac levels of the amplifying array, from the decision just registered
+            a_hi <= during(next, 55, 65) ? d1 : during(next, 85, 95) ? d3 : '0;
+            a_lo <= during(next, 55, 65) ? ~d1 : during(next, 85, 95) ? ~d3 : '0;
+            b_hi <= during(next, 70, 80) ? d2 : '0;
+            b_lo <= during(next, 70, 80) ? ~d2 : '0;
+
+            amp_rst <= during(next, 97, 99) || during(next, 0, 53);
+            // the short closes one cycle after an array leaves the summing node
+            out_short <= during(next, 97, 99) || during(next, 0, 54) || during(next, 67, 69) || during(next, 82, 84);
+            cm_share  <= during(next, 97, 99) || during(next, 0, 48) || during(next, 52, 53)
+                      || during(next, 67, 68) || during(next, 82, 83);
+            cm_charge <= during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
+
+            mux_in  <= during(next, 97, 99) || during(next, 0, 50);
+            mux_out <= during(next, 52, 95);
+            c_gate  <= during(next, 0, 49) || during(next, 55, 64) || during(next, 70, 79) || during(next, 85, 94);
+            c_sig   <= during(next, 0, 50) || during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
+            c_tap   <= during(next, 52, 53) || during(next, 67, 68) || during(next, 82, 83) || during(next, 97, 98);
+            strobe  <= (next == 7'd53) || (next == 7'd68) || (next == 7'd83) || (next == 7'd98);
+        end
+    end
+
+endmodule
