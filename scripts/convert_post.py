@@ -1,0 +1,94 @@
+"""Figures of the convert bench, from its ngspice log: DC error, offset and power."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+LSB = 2.0 / 1024
+CONVERSIONS = 18
+WARM_UP, ZERO = 0, 1
+FIRST_EDGE_NS, PERIOD_NS = 1000.0, 5000.0
+
+REFERENCES = ["p_refp", "p_refn", "p_ladp", "p_ladn", "p_vcm", "p_vcmi"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse(text):
+    """(codes by conversion, inputs by conversion, delivered powers by source) from the log."""
+    codes, inputs, powers = {}, {}, {}
+    for line in text.splitlines():
+        if line.startswith("biera_code"):
+            words = line.split()
+            if len(words) != 4 or not all(re.fullmatch(r"-?\d+", word) for word in words[1:]):
+                raise BenchError(f"unreadable code line: {line!r}")
+            code, time_ps = int(words[1]), int(words[3])
+            # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
+            number = math.floor((time_ps / 1000 - FIRST_EDGE_NS) / PERIOD_NS) - 1
+            if number in codes:
+                raise BenchError(f"two codes for conversion {number}")
+            if not 0 <= code <= 1023:
+                raise BenchError(f"code {code} out of range")
+            codes[number] = code
+            continue
+        match = re.match(r"\s*(vin(\d+)|p_\w+)\s*=\s*(\S+)", line)
+        if match:
+            if not re.fullmatch(NUMBER, match[3]):
+                raise BenchError(f"unreadable value: {line!r}")
+            if match[2] is not None:
+                inputs[int(match[2])] = float(match[3])
+            else:
+                powers[match[1]] = float(match[3])
+    return codes, inputs, powers
+
+
+def dc_figures(codes, inputs):
+    """Largest error after the zero-input code is subtracted, and the offset, both in LSB."""
+    wanted = range(CONVERSIONS)
+    missing = [number for number in wanted if number not in codes or number not in inputs]
+    if missing:
+        raise BenchError(f"no code or input for conversions {missing}")
+    if abs(inputs[ZERO]) > 1e-6:
+        raise BenchError(f"conversion {ZERO} is not at zero input ({inputs[ZERO]} V)")
+    zero = codes[ZERO]
+    errors = {number: (codes[number] - zero) - inputs[number] / LSB
+              for number in wanted if number not in (WARM_UP, ZERO)}
+    worst = max(errors, key=lambda number: abs(errors[number]))
+    return abs(errors[worst]), zero - 512, errors
+
+
+def power_uw(powers):
+    """Supply power plus what each reference delivers; a reference that sinks current is not credited."""
+    missing = [name for name in ["p_vdd", *REFERENCES] if name not in powers]
+    if missing:
+        raise BenchError(f"no power for {missing}")
+    return 1e6 * (powers["p_vdd"] + sum(max(powers[name], 0.0) for name in REFERENCES))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise BenchError(f"no log in {folder}")
+    codes, inputs, powers = parse(log.read_text(errors="replace"))
+    worst, offset, errors = dc_figures(codes, inputs)
+    print("conversion  input_mV  code  deviation_LSB")
+    for number in range(CONVERSIONS):
+        deviation = f"{errors[number]:+.2f}" if number in errors else "-"
+        print(f"{number:10d}  {1000 * inputs[number]:8.2f}  {codes[number]:4d}  {deviation}")
+    print(f"dc_error_lsb = {worst:.3f}")
+    print(f"offset_lsb = {offset}")
+    print(f"power_uw = {power_uw(powers):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError) as failure:
+        print(f"convert post: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,119 @@
+"""Convert bench figures from known logs."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import convert_post as post  # noqa: E402
+
+INPUTS = [0.0, 0.0, -0.95, 0.95, -0.823333, 0.823333, -0.696667, 0.696667, -0.57, 0.57,
+          -0.443333, 0.443333, -0.316667, 0.316667, -0.19, 0.19, -0.063333, 0.063333]
+POWERS = {"p_vdd": 150e-6, "p_refp": 20e-6, "p_refn": -5e-6, "p_ladp": 30e-6, "p_ladn": -9e-6,
+          "p_vcm": 1e-6, "p_vcmi": 0.5e-6}
+
+
+def ideal(volts, gain=1.0, offset=0):
+    return min(max(math.floor(gain * volts / post.LSB + 512.5) + offset, 0), 1023)
+
+
+def log(codes, inputs=INPUTS, powers=POWERS):
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    for number, code in enumerate(codes):
+        time_ps = int((post.FIRST_EDGE_NS + post.PERIOD_NS * (number + 1) + 50) * 1000)
+        lines.append(f"biera_code {code} 0 {time_ps}")
+    lines += [f"vin{number}            =  {volts:.6e}" for number, volts in enumerate(inputs)]
+    lines += [f"{name}              =  {value:.6e}" for name, value in powers.items()]
+    return "\n".join(lines)
+
+
+def figures(text):
+    codes, inputs, powers = post.parse(text)
+    worst, offset, _ = post.dc_figures(codes, inputs)
+    return worst, offset, post.power_uw(powers)
+
+
+def test_ideal_codes_land_within_rounding():
+    worst, offset, _ = figures(log([ideal(volts) for volts in INPUTS]))
+    assert worst <= 0.5 + 1e-9
+    assert offset == 0
+
+
+def test_gain_of_two_is_caught():
+    worst, _, _ = figures(log([ideal(volts, gain=2.0) for volts in INPUTS]))
+    assert worst > 100
+
+
+def test_swapped_sign_is_caught():
+    worst, _, _ = figures(log([ideal(-volts) for volts in INPUTS]))
+    assert worst > 900
+
+
+def test_one_code_off_by_three_is_the_worst_in_either_place():
+    for place in (2, 17):
+        codes = [ideal(volts) for volts in INPUTS]
+        codes[place] += 3
+        worst, _, errors = post.dc_figures(*post.parse(log(codes))[:2])
+        assert 2.5 <= worst <= 3.5
+        assert max(errors, key=lambda number: abs(errors[number])) == place
+
+
+def test_offset_cancels_and_is_reported_with_its_sign():
+    for shift in (4, -4):
+        worst, offset, _ = figures(log([ideal(volts, offset=shift) for volts in INPUTS]))
+        assert offset == shift
+        assert worst <= 0.5 + 1e-9
+
+
+def test_power_counts_supply_and_delivering_references_only():
+    _, _, power = figures(log([ideal(volts) for volts in INPUTS]))
+    assert power == pytest.approx(150 + 20 + 30 + 1 + 0.5)
+
+
+def test_missing_code_fails():
+    codes = [ideal(volts) for volts in INPUTS][:-1]
+    with pytest.raises(post.BenchError):
+        figures(log(codes))
+
+
+def test_missing_power_fails():
+    powers = dict(POWERS)
+    del powers["p_ladp"]
+    with pytest.raises(post.BenchError):
+        figures(log([ideal(volts) for volts in INPUTS], powers=powers))
+
+
+def test_garbled_lines_fail():
+    text = log([ideal(volts) for volts in INPUTS])
+    with pytest.raises(post.BenchError):
+        post.parse(text.replace("biera_code 512", "biera_code 5x2", 1))
+    with pytest.raises(post.BenchError):
+        post.parse(text.replace("vin3            =  9.5", "vin3            =  nine", 1))
+
+
+def test_zero_conversion_must_be_at_zero():
+    inputs = list(INPUTS)
+    inputs[post.ZERO] = 0.1
+    with pytest.raises(post.BenchError):
+        figures(log([ideal(volts) for volts in inputs], inputs=inputs))
+
+
+def test_script_fails_without_a_log(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "convert_post.py")],
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_script_prints_the_figures(tmp_path):
+    (tmp_path / "run.log").write_text(log([ideal(volts) for volts in INPUTS]))
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "convert_post.py")],
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "dc_error_lsb = " in done.stdout
+    assert "offset_lsb = 0" in done.stdout
+    assert "power_uw = 201.50" in done.stdout
