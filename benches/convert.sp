@@ -57,6 +57,9 @@ xlogic clk rst_n cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
 + est0 est1 est2 est3 est4 est5 est6 est7 est8 est9 est10 est11 est12 est13 est14 est15
 + vdd 0 biera_logic
 
+* comparator latches start low rather than at their mid-rail balance point
+.nodeset v(cmp0)=0 v(cmp1)=0 v(cmp2)=0 v(cmp3)=0 v(cmp4)=0 v(cmp5)=0 v(cmp6)=0
+
 xdut vdd 0 vinp vinn vrefp vrefn vladp vladn vcm vcmi
 + a_vin a_top a_amp a_cfr a_out a_park a_xv
 + a_hi0 a_hi1 a_hi2 a_hi3 a_hi4 a_hi5 a_hi6 a_lo0 a_lo1 a_lo2 a_lo3 a_lo4 a_lo5 a_lo6

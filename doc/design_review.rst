@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by
+reading and calculation. A second reading of the plan and the specification followed, with cases S1 to
+S3. Every finding is listed below with the failing case, its severity, the fix and the test or run that
+covers it. "Not yet covered" means the part that would carry the test does not exist yet; each such part
+is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The amplifier input reset opened on the edge on which the array joined the summing node. A few
+       picoseconds of driver skew through the reset drain part of the residue charge, past the 0.5 %
+       gain window, and the skew moves with the corner.
+     - serious
+     - The input reset opens at cycle 54, one cycle before the first join, and stays open until 97.
+       Between amplifications only the differential output short acts.
+     - ``tests/test_ctrl.py`` fails when a make and a break of one node share an edge, and checks every
+       phase against the schedule. The gain bench drives the array through the real drivers from the
+       RTL. The run with one driver chain loaded by 100 ps is not yet covered.
+   * - R2
+     - A comparator with a signal pair and a reference pair compares one gate with one tap at the outer
+       thresholds, so its threshold follows the common mode (about 100 mV at 0.85 V).
+     - serious
+     - Switched-capacitor comparator input: the signal is sampled with the gate at vcm, then the
+       capacitor moves to the ladder tap, and the latch sees the difference at a fixed common mode.
+     - Thresholds bench at the slow corner, 30 samples, and the project rows at input common mode
+       0.75 and 0.85 V and amplifier-output common mode 0.79 and 0.81 V. The convert run at 0.85 V
+       input common mode is not yet covered.
+   * - R3
+     - Ladder current through the shared 50 Ω reference pins shrank the DAC span by 0.31 %, and the DC
+       budget counted one conversion where the row subtracts two.
+     - serious
+     - Separate pins: vrefp and vrefn carry only DAC charge, vladp and vladn feed the ladder. The DC
+       budget counts two conversions, and the residue gain is designed to 0.25 %.
+     - Convert bench at every corner with 50 Ω on every reference. The model run with the measured
+       span is not yet covered.
+   * - R4
+     - The amplifier offset reaches the residue through the noise gain 1/β ≈ 8.1, not 5.70. A small lvt
+       pair gives about 66 mV at the output in the worst of 30 samples.
+     - serious
+     - Input pair pfet_01v8 of W·L ≥ 40 µm² a device (or lvt of ≥ 100 µm²), and an output offset budget
+       of 30 mV in the worst of 30 samples.
+     - Gain bench output offset (out_offset_mv), slow corner, 30 samples.
+   * - R5
+     - At 60° phase margin the loop needs 9/ωc to reach 0.05 %, which misses 400 ns.
+     - serious
+     - Phase margin of at least 70°, crossover of at least 4.5 MHz with β ≈ 0.12, load recounted at
+       2.0 pF a side.
+     - Settle and stability benches at every corner, slow included. The extracted settle run is not
+       yet covered.
+   * - R6
+     - CI time was counted at 30 minutes, where six converter runs and the fault batch take 45 to 80
+       minutes on 8 cores.
+     - serious
+     - Explicit maximum time step in the convert deck, minutes = 60 on long benches, faults aimed at
+       short rows, and the CI wall time measured.
+     - One whole timed CI run, recorded in the README.
+   * - R7
+     - With 5.3 mV of amplifier offset a ±1.0 V sine clips at codes 0 and 1023, and ENOB falls to 8.8 bits.
+     - serious
+     - Model ENOB on a 0.98 V peak coherent sine, offset budget as in R4.
+     - Not yet covered: the model is not built.
+   * - R8
+     - The first decision read the input 50 ns after the sampling edge, so a multiplexed front end that
+       changes channel on that edge gave the wrong channel's decision.
+     - minor
+     - The comparators sample on the arrays' edge (s1 = 50).
+     - ``tests/test_ctrl.py`` schedule check. The convert case with the input stepped 1 ns after the
+       sampling edge is not yet covered.
+   * - R9
+     - The tracking array joined the output with its bottom plates at the last DAC levels, a kick of up
+       to 0.63 V and 164 ns of slewing.
+     - minor
+     - Bottom plates parked at vcm in the cycle before tracking.
+     - Settle bench with the tracking array preloaded to the opposite full DAC code.
+   * - R10
+     - A 3 × 3 µm cap_mim_m3_1 unit is 19.8 fF (23.5 fF at cap-high), so the load is about 2.0 pF a side.
+     - minor
+     - Load and second-stage transconductance recounted.
+     - Stability bench at the slow corner.
+   * - R11
+     - The comparator offset row takes the worst of 7 × 30 draws (2.9σ), and the input capacitor divider
+       scales the latch offset up.
+     - minor
+     - Offset budget stated at 2.9σ through the divider; input devices and capacitor sized together.
+     - Thresholds bench, 30 samples.
+   * - R12
+     - The switched-capacitor CMFB had no phase, and an edge inside an amplification disturbs the output.
+     - minor
+     - CMFB refresh from the sequencer in the gap cycles only.
+     - ``tests/test_ctrl.py`` schedule check; settle bench with the CMFB switching as in the converter.
+   * - S1
+     - The output short closed at cycles 66 and 81 on the edge on which the array left the amplifier.
+       If the short acts first, the summing node moves by up to 0.12 V and keeps that charge, so the
+       next amplification is wrong by up to 2.7 LSB. Under d_cosim every control moves together, so the
+       convert run does not show it.
+     - serious
+     - The short closes one cycle after the array leaves, at 67, 82 and 97.
+     - ``tests/test_ctrl.py`` schedule check. The case was found by reading; no run with driver skew
+       was made.
+   * - S2
+     - No row checks the capacitor ratio of the drawn array. 4 fF of wiring on the summing node makes
+       the ratio 5.59, 2 % low, while DRC, LVS and the extracted settle row pass.
+     - serious
+     - The drawn core's own row will be the extracted Cs/Cf of all four half-arrays, at most 5.70 and
+       within the gain budget, with the seven segment weights checked in the same run.
+     - Not yet covered: the layout is not built (``signoff/pending``).
+   * - S3
+     - The gain row can pass with array B outside 0.5 %, because one figure covered two arrays and only
+       A samples the input.
+     - serious
+     - The gain bench measures A's slope (output at s2 against the input) and B's slope (output at s3
+       against the output at s2) in each sample, and prints the one farther from 5.70.
+     - Gain bench, slow corner, 30 samples.

@@ -1,0 +1,54 @@
+* biera_subadc: 3-bit flash with input multiplexer
+.subckt biera_subadc vdd vss vinp vinn outp outn vladp vladn vcm mux_in mux_out c_gate c_sig c_tap strobe
++ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
+
+* control drivers
+* each control is inverted once for en_b and again for en
+xd_mux_in_b mux_in vss vss vdd vdd mux_in_b sky130_fd_sc_hd__inv_1 $ two multiplexer gates and the next inverter
+xd_mux_in mux_in_b vss vss vdd vdd mux_in_en sky130_fd_sc_hd__inv_2 $ two multiplexer gates
+xd_mux_out_b mux_out vss vss vdd vdd mux_out_b sky130_fd_sc_hd__inv_1 $ two multiplexer gates and the next inverter
+xd_mux_out mux_out_b vss vss vdd vdd mux_out_en sky130_fd_sc_hd__inv_2 $ two multiplexer gates
+xd_c_gate_b c_gate vss vss vdd vdd c_gate_b sky130_fd_sc_hd__inv_2 $ 14 small gates and the wire
+xd_c_gate c_gate_b vss vss vdd vdd c_gate_en sky130_fd_sc_hd__inv_4 $ sharp sampling edge
+xd_c_sig_b c_sig vss vss vdd vdd c_sig_b sky130_fd_sc_hd__inv_2 $ 14 gates of 2 um and the wire
+xd_c_sig c_sig_b vss vss vdd vdd c_sig_en sky130_fd_sc_hd__inv_4 $ 14 gates of 1 um and the wire
+xd_c_tap_b c_tap vss vss vdd vdd c_tap_b sky130_fd_sc_hd__inv_4 $ 14 gates of 9 um, about 0.5 pf
+xd_c_tap c_tap_b vss vss vdd vdd c_tap_en sky130_fd_sc_hd__inv_4 $ 14 gates of 3 um and the wire
+xd_strobe_b strobe vss vss vdd vdd strobe_b sky130_fd_sc_hd__inv_2 $ drives the strobe buffer only
+xd_strobe strobe_b vss vss vdd vdd clk sky130_fd_sc_hd__inv_4 $ seven tails and reset gates, edge near 1 ns at ss
+
+* input multiplexer
+xmip vinp busp mux_in_en mux_in_b vdd vss biera_tgate wn=4 wp=8 $ well below the 1 kohm source with 0.7 pf of bus
+xmin vinn busn mux_in_en mux_in_b vdd vss biera_tgate wn=4 wp=8 $ well below the 1 kohm source with 0.7 pf of bus
+xmop outp busp mux_out_en mux_out_b vdd vss biera_tgate wn=4 wp=8 $ matches the input path
+xmon outn busn mux_out_en mux_out_b vdd vss biera_tgate wn=4 wp=8 $ matches the input path
+
+xladder vladp vladn t0 t1 t2 t3 t4 t5 t6 vss biera_ladder
+
+* comparator k compares against (k - 3) x 250 mv with taps t(k) and t(6 - k)
+xcmp0 vdd vss vcm busp busn t0 t6 c_gate_en c_gate_b c_sig_en c_sig_b c_tap_en c_tap_b clk cmp0 biera_comparator
+xcmp1 vdd vss vcm busp busn t1 t5 c_gate_en c_gate_b c_sig_en c_sig_b c_tap_en c_tap_b clk cmp1 biera_comparator
+xcmp2 vdd vss vcm busp busn t2 t4 c_gate_en c_gate_b c_sig_en c_sig_b c_tap_en c_tap_b clk cmp2 biera_comparator
+xcmp3 vdd vss vcm busp busn t3 t3 c_gate_en c_gate_b c_sig_en c_sig_b c_tap_en c_tap_b clk cmp3 biera_comparator
+xcmp4 vdd vss vcm busp busn t4 t2 c_gate_en c_gate_b c_sig_en c_sig_b c_tap_en c_tap_b clk cmp4 biera_comparator
+xcmp5 vdd vss vcm busp busn t5 t1 c_gate_en c_gate_b c_sig_en c_sig_b c_tap_en c_tap_b clk cmp5 biera_comparator
+xcmp6 vdd vss vcm busp busn t6 t0 c_gate_en c_gate_b c_sig_en c_sig_b c_tap_en c_tap_b clk cmp6 biera_comparator
+
+* wire estimates
+cw_busp busp vss 100f
+cw_busn busn vss 100f
+cw_t0 t0 vss 20f
+cw_t1 t1 vss 20f
+cw_t2 t2 vss 20f
+cw_t3 t3 vss 20f
+cw_t4 t4 vss 20f
+cw_t5 t5 vss 20f
+cw_t6 t6 vss 20f
+cw_clk clk vss 50f
+cw_c_gate_en c_gate_en vss 50f
+cw_c_gate_b c_gate_b vss 50f
+cw_c_sig_en c_sig_en vss 50f
+cw_c_sig_b c_sig_b vss 50f
+cw_c_tap_en c_tap_en vss 50f
+cw_c_tap_b c_tap_b vss 50f
+.ends biera_subadc
