@@ -48,7 +48,7 @@ module biera_ctrl (
 
     logic [6:0] cycle, next;
     logic [6:0] d1, d2, d3, d4;
-    logic       sampled;
+    logic       sampled, warm;
 
     assign next = (cycle == 7'(CYCLES - 1)) ? 7'd0 : cycle + 7'd1;
 
@@ -82,6 +82,7 @@ module biera_ctrl (
             d3      <= '0;
             d4      <= '0;
             sampled <= 1'b0;
+            warm    <= 1'b0;
         end else begin
             cycle <= next;
             if (next == 7'd54) d1 <= cmp;
@@ -89,6 +90,8 @@ module biera_ctrl (
             if (next == 7'd84) d3 <= cmp;
             if (next == 7'd99) d4 <= cmp;
             if (next == 7'd50) sampled <= 1'b1;
+            // the cmfb settles over the first conversion, so its code is not flagged valid
+            if (next == 7'd0 && sampled) warm <= 1'b1;
         end
     end
 
@@ -99,7 +102,7 @@ module biera_ctrl (
             code_valid <= 1'b0;
             estimate   <= '0;
         end else begin
-            code_valid <= (next == 7'd0) && sampled;
+            code_valid <= (next == 7'd0) && warm;
             if (next == 7'd0 && sampled) begin
                 estimate <= sum;
                 if (offset_code < 16'sd0)

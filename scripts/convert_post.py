@@ -30,6 +30,8 @@ def parse(text):
             code, time_ps = int(words[1]), int(words[3])
             # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
             number = math.floor((time_ps / 1000 - FIRST_EDGE_NS) / PERIOD_NS) - 1
+            if number == WARM_UP:
+                raise BenchError("a code was flagged valid for the warm-up conversion")
             if number in codes:
                 raise BenchError(f"two codes for conversion {number}")
             if not 0 <= code <= 1023:
@@ -50,7 +52,7 @@ def parse(text):
 def dc_figures(codes, inputs):
     """Largest error after the zero-input code is subtracted, and the offset, both in LSB."""
     wanted = range(CONVERSIONS)
-    missing = [number for number in wanted if number not in codes or number not in inputs]
+    missing = [number for number in wanted if number != WARM_UP and number not in codes or number not in inputs]
     if missing:
         raise BenchError(f"no code or input for conversions {missing}")
     if abs(inputs[ZERO]) > 1e-6:
@@ -80,7 +82,8 @@ def main():
     print("conversion  input_mV  code  deviation_LSB")
     for number in range(CONVERSIONS):
         deviation = f"{errors[number]:+.2f}" if number in errors else "-"
-        print(f"{number:10d}  {1000 * inputs[number]:8.2f}  {codes[number]:4d}  {deviation}")
+        code = codes.get(number, "-")
+        print(f"{number:10d}  {1000 * inputs[number]:8.2f}  {code:>4}  {deviation}")
     print(f"dc_error_lsb = {worst:.3f}")
     print(f"offset_lsb = {offset}")
     print(f"power_uw = {power_uw(powers):.2f}")

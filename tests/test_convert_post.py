@@ -25,6 +25,8 @@ def ideal(volts, gain=1.0, offset=0):
 def log(codes, inputs=INPUTS, powers=POWERS):
     lines = ["Doing analysis at TEMP = 27.000000"]
     for number, code in enumerate(codes):
+        if number == post.WARM_UP:
+            continue
         time_ps = int((post.FIRST_EDGE_NS + post.PERIOD_NS * (number + 1) + 50) * 1000)
         lines.append(f"biera_code {code} 0 {time_ps}")
     lines += [f"vin{number}            =  {volts:.6e}" for number, volts in enumerate(inputs)]
@@ -73,6 +75,12 @@ def test_offset_cancels_and_is_reported_with_its_sign():
 def test_power_counts_supply_and_delivering_references_only():
     _, _, power = figures(log([ideal(volts) for volts in INPUTS]))
     assert power == pytest.approx(150 + 20 + 30 + 1 + 0.5)
+
+
+def test_a_code_for_the_warm_up_fails():
+    text = log([ideal(volts) for volts in INPUTS])
+    with pytest.raises(post.BenchError):
+        post.parse("biera_code 512 0 6051000\n" + text)
 
 
 def test_missing_code_fails():

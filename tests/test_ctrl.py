@@ -158,11 +158,13 @@ def test_dac_bits_follow_the_registered_decision(trace):
 
 def test_codes_follow_the_rebuild(trace):
     rows, conversions = trace
+    # the first conversion after reset is a warm-up and is never flagged valid
     codes = [(row["code"], row["estimate"]) for row in rows if row["code_valid"]]
-    assert len(codes) >= len(conversions)
-    for number, decisions in enumerate(conversions):
+    assert len(codes) >= len(conversions) - 1
+    assert not any(row["code_valid"] for row in rows[:101])
+    for number, decisions in enumerate(conversions[1:], start=1):
         code, estimate = plan_code(decisions)
-        got_code, got_estimate = codes[number]
+        got_code, got_estimate = codes[number - 1]
         assert got_estimate == estimate & 0xFFFF, f"conversion {number}: estimate {got_estimate}, expected {estimate}"
         assert got_code == code, f"conversion {number}: code {got_code}, expected {code}"
 

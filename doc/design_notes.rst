@@ -1,0 +1,73 @@
+Design notes
+============
+
+Design failures met while the first circuit was built, each with its cause and its fix. Figures are
+from schematic runs of ``signoff sim`` at the corner named.
+
+Residue amplifier and bias
+--------------------------
+
+Amplifier dead at start-up
+   The NMOS cascode bias came from vbp, and vbp came from a branch cascoded by that same bias, so a
+   state with no current held. Every NMOS leg is now a self-cascoded stack with both gates on ibias.
+
+Output common mode off by up to ±130 mV across corners
+   The ratio of tail to load current drifted with the supply, because the PMOS mirrors were short and
+   their fingers had different widths. PMOS mirrors of L = 4 µm built from equal 4 µm fingers bring
+   the error within a few millivolts.
+
+Output common mode 65 mV low at the fast corner
+   The replica that sets the CMFB reference sat at about 0.18 V and crushed its current sink. A
+   weak-inversion lvt replica raises the reference to about 0.4 V.
+
+Settling of 473 ns at the slow corner
+   A 280 mV common-mode swing during the step drove the output into the rail, and the common-mode
+   loop could correct only with its 2.5 µA steering current once that device was off. The steering
+   current is now 7.5 µA and the second stage runs at 37 µA, which gives 214 ns.
+
+First stage gain of only 48 dB
+   The NMOS loads sat at 0.13 V in triode and the PMOS cascode was short. Wider self-cascode top
+   devices and L = 1 µm cascodes restore the gain, 98 dB open loop at the typical corner.
+
+pfet_01v8 unusable as the input pair
+   Its threshold of about 1.0 V at long channel leaves no tail headroom at 0.40 V input common mode
+   and 1.62 V. The pair is pfet_01v8_lvt of 200 µm² a device, above the 100 µm² the offset budget needs.
+
+False operating point in the stability bench
+   The bench's DC source for the CMFB node could drive it above vdd and turn on the PMOS of an open
+   CMFB switch. The source is now clamped inside the rails.
+
+Sub-ADC
+-------
+
+Hysteresis from the SR latch
+   The NAND latch's input capacitance depends on its held state, so the StrongARM favoured its
+   previous decision by about 8 mV at comparator 3. Two inverters now sit between each StrongARM
+   output and the latch.
+
+Kickback through shared taps
+   Each tap carries the p side of one comparator and the n side of another. Comparators whose gates
+   sit far from vcm kick the taps unequally, which squeezed the thresholds toward the centre by up to
+   18 mV with 1 pF of tap decoupling, and more decoupling slowed the recovery after the capacitors
+   land. Each side of each comparator now reaches its tap through its own 10 kΩ and 0.5 pF filter,
+   and the ladder decoupling is 0.2 pF.
+
+Unequal tap-switch resistance
+   A comparator's own strobe kick dropped across tap switches of different resistance at the high and
+   low taps, a gain-like threshold error. Tap switches of wn = 3 µm and wp = 9 µm balance them; larger
+   switches were worse, because their junction charge slows the tap recovery.
+
+Sequencer and converter
+-----------------------
+
+d_cosim output ports wider than 32 bits
+   With the sequencer's 78 outputs in one vector, ngspice hung from the first time step (33 to 63
+   bits) or received wrong bits (64). The d_cosim wrapper, ``rtl/biera_cosim.sv``, splits the outputs
+   into three ports of 26 bits.
+
+First conversion after reset is wrong
+   At zero input the first conversion after reset gave codes 452 and 571 in two runs, the second gave
+   512. The settle bench shows the SC-CMFB converging from power-up by about half its error each
+   refresh, and its refresh capacitors are charged only in the amplify windows, which makes the
+   first conversion the likely victim. The sequencer no longer flags the first code after reset as
+   valid, and the convert bench runs that conversion as a warm-up.
