@@ -149,9 +149,16 @@ module biera_ctrl (
             amp_rst <= during(next, 97, 99) || during(next, 0, 53);
             // the short closes one cycle after an array leaves the summing node
             out_short <= during(next, 97, 99) || during(next, 0, 54) || during(next, 67, 69) || during(next, 82, 84);
-            cm_share  <= during(next, 97, 99) || during(next, 0, 48) || during(next, 52, 53)
-                      || during(next, 67, 68) || during(next, 82, 83);
-            cm_charge <= during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
+            // after reset the cmfb capacitors hold no defined charge, so the first track
+            // refreshes them every four cycles before the normal gap-only refresh
+            if (!sampled && during(next, 0, 47)) begin
+                cm_share  <= next[1:0] == 2'd0;
+                cm_charge <= next[1:0] == 2'd2;
+            end else begin
+                cm_share  <= during(next, 97, 99) || during(next, 0, 48) || during(next, 52, 53)
+                          || during(next, 67, 68) || during(next, 82, 83);
+                cm_charge <= during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
+            end
 
             mux_in  <= during(next, 97, 99) || during(next, 0, 50);
             mux_out <= during(next, 52, 95);

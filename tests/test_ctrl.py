@@ -141,6 +141,13 @@ def test_phases_follow_the_schedule(trace):
             assert row[name] == expected, f"{name} at cycle {cycle}: {row[name]}, expected {expected}"
 
 
+def test_cmfb_refreshes_quickly_after_reset(trace):
+    rows, _ = trace
+    shares = sum(rows[cycle]["cm_share"] and not rows[cycle - 1]["cm_share"] for cycle in range(1, 48))
+    charges = sum(rows[cycle]["cm_charge"] and not rows[cycle - 1]["cm_charge"] for cycle in range(1, 48))
+    assert shares >= 10 and charges >= 10
+
+
 def test_dac_bits_follow_the_registered_decision(trace):
     rows, conversions = trace
     for number, decisions in enumerate(conversions[:3]):

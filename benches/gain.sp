@@ -1,0 +1,148 @@
+* biera residue gain through the real sequence
+.include spice/biera_mdac.spice
+.include benches/biera_logic.inc
+
+.param tclk=50n
+.param tfirst=25n
+.param vcmin=0.8
+
+* first decision +125 mv (four comparators), second +625 mv (six), input at dac level plus x
+* x0 and x2 put the s2 output at 625 -+ 140 mv, so that array B swings -+0.8 v by s3
+.param dac=0.125
+.param x0=0.085026
+.param x1=-0.140351
+.param x2=0.134272
+
+* conversions 0 and 2 run to s3 (82 cycles), conversion 1 to s2 (67 cycles), each ended by a reset
+.param c1=82
+.param c2={c1+67}
+.param tstop={tfirst+(c2+80)*tclk+2n}
+.csparam x0={x0}
+.csparam x1={x1}
+.csparam x2={x2}
+.csparam c1={c1}
+.csparam c2={c2}
+.csparam tfirst={tfirst}
+.csparam tstop={tstop}
+
+* supplies and references
+vdd vdd 0 {vdd}
+vrefp_src vrefp_s 0 1.2453125
+vrefn_src vrefn_s 0 0.3546875
+vcm_src vcm_s 0 0.8
+vcmi_src vcmi_s 0 0.4
+rrefp vrefp_s vrefp 50
+rrefn vrefn_s vrefn 50
+rcm vcm_s vcm 50
+rcmi vcmi_s vcmi 50
+
+* clock, and a reset in the last cycle of each conversion
+vclk clk 0 pulse(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
+.param tr1={tfirst+(c1-1)*tclk+10n}
+.param tr2={tfirst+(c2-1)*tclk+10n}
+vrst rst_n 0 pwl(0 0 10n 0 11n {vdd}
++ {tr1} {vdd} {tr1+1n} 0 {tr1+10n} 0 {tr1+11n} {vdd}
++ {tr2} {vdd} {tr2+1n} 0 {tr2+10n} 0 {tr2+11n} {vdd})
+
+* decisions: four comparators fired at edge 54, six at edge 69
+.param tu0={tfirst+60*tclk}
+.param td0={tfirst+75*tclk}
+.param tu2={tfirst+(c2+60)*tclk}
+.param td2={tfirst+(c2+75)*tclk}
+vcmp0 cmp0 0 {vdd}
+vcmp1 cmp1 0 {vdd}
+vcmp2 cmp2 0 {vdd}
+vcmp3 cmp3 0 {vdd}
+vcmp4 cmp4 0 pwl(0 0 {tu0} 0 {tu0+1n} {vdd} {td0} {vdd} {td0+1n} 0 {tu2} 0 {tu2+1n} {vdd} {td2} {vdd} {td2+1n} 0)
+vcmp5 cmp5 0 pwl(0 0 {tu0} 0 {tu0+1n} {vdd} {td0} {vdd} {td0+1n} 0 {tu2} 0 {tu2+1n} {vdd} {td2} {vdd} {td2+1n} 0)
+vcmp6 cmp6 0 0
+
+* input steps in cycle 60, while no capacitor is on it
+.param ts1={tfirst+60*tclk}
+.param ts2={tfirst+(c1+60)*tclk}
+vinp_src vinp_s 0 pwl(0 {vcmin+(dac+x0)/2}
++ {ts1} {vcmin+(dac+x0)/2} {ts1+10n} {vcmin+(dac+x1)/2}
++ {ts2} {vcmin+(dac+x1)/2} {ts2+10n} {vcmin+(dac+x2)/2})
+vinn_src vinn_s 0 pwl(0 {vcmin-(dac+x0)/2}
++ {ts1} {vcmin-(dac+x0)/2} {ts1+10n} {vcmin-(dac+x1)/2}
++ {ts2} {vcmin-(dac+x1)/2} {ts2+10n} {vcmin-(dac+x2)/2})
+rinp vinp_s vinp 1k
+rinn vinn_s vinn 1k
+
+* sequencer
+xlogic clk rst_n cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
++ a_vin a_top a_amp a_cfr a_out a_park a_xv
++ a_hi0 a_hi1 a_hi2 a_hi3 a_hi4 a_hi5 a_hi6 a_lo0 a_lo1 a_lo2 a_lo3 a_lo4 a_lo5 a_lo6
++ b_top b_amp b_cfr b_out b_park b_xv
++ b_hi0 b_hi1 b_hi2 b_hi3 b_hi4 b_hi5 b_hi6 b_lo0 b_lo1 b_lo2 b_lo3 b_lo4 b_lo5 b_lo6
++ amp_rst out_short cm_share cm_charge mux_in mux_out c_gate c_sig c_tap strobe
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code_valid
++ est0 est1 est2 est3 est4 est5 est6 est7 est8 est9 est10 est11 est12 est13 est14 est15
++ vdd 0 biera_logic
+
+* device under test, biased as in the converter
+xbias vdd 0 ibias biera_bias
+xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias outp outn
++ a_vin a_top a_amp a_cfr a_out a_park a_xv
++ a_hi0 a_hi1 a_hi2 a_hi3 a_hi4 a_hi5 a_hi6 a_lo0 a_lo1 a_lo2 a_lo3 a_lo4 a_lo5 a_lo6
++ b_top b_amp b_cfr b_out b_park b_xv
++ b_hi0 b_hi1 b_hi2 b_hi3 b_hi4 b_hi5 b_hi6 b_lo0 b_lo1 b_lo2 b_lo3 b_lo4 b_lo5 b_lo6
++ amp_rst out_short cm_share cm_charge biera_mdac
+
+* sub-adc load estimate, seven input capacitors and the multiplexer a side
+cloadp outp 0 0.3p
+cloadn outn 0 0.3p
+
+.option klu
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 5n $&tstop 0 5n
+
+let vd = v(outp) - v(outn)
+
+* output at the sampling edges s2 (cycle 65) and s3 (cycle 80)
+let tclk = 50e-9
+let start = vector(3)
+let start[1] = c1
+let start[2] = c2
+let x = vector(3)
+let x[0] = x0
+let x[1] = x1
+let x[2] = x2
+let o2 = vector(3)
+let o3 = vector(3)
+let k = 0
+while k < 3
+  let t2 = tfirst + (start[k] + 65)*tclk
+  let t3 = tfirst + (start[k] + 80)*tclk
+  meas tran out_s2 find vd at=$&t2
+  let o2[k] = out_s2
+  let xk = x[k]
+  if k = 1
+    echo conversion $&k input $&xk s2 $&out_s2
+  else
+    meas tran out_s3 find vd at=$&t3
+    let o3[k] = out_s3
+    echo conversion $&k input $&xk s2 $&out_s2 s3 $&out_s3
+  end
+  let k = k + 1
+end
+
+* array A: least-squares slope of s2 against x, and its value at x = 0
+let xm = mean(x)
+let ym = mean(o2)
+let gain_a = mean((x - xm)*(o2 - ym)) / mean((x - xm)*(x - xm))
+let out_offset_mv = 1000*(ym - gain_a*xm)
+
+* array B: s3 against s2 over the two conversions that stay in range
+let gain_b = (o3[2] - o3[0]) / (o2[2] - o2[0])
+
+let residue_gain = gain_a
+if abs(gain_b - 5.7) > abs(gain_a - 5.7)
+  let residue_gain = gain_b
+end
+print gain_a gain_b residue_gain out_offset_mv
+.endc
+.end
