@@ -1,3 +1,4 @@
+* biera_mdac: two capacitor arrays around one residue amplifier, with their switches and drivers
 .subckt biera_mdac
 + vdd vss vinp vinn vrefp vrefn vcm vcmi ibias outp outn
 + a_vin a_top a_amp a_cfr a_out a_park a_xv
