@@ -2,6 +2,9 @@ biera convert: 16 dc inputs and zero through the whole converter
 .include spice/biera_analog.spice
 .include benches/biera_logic.inc
 
+* klu gives the same codes about a quarter faster
+.options klu
+
 * inputs: a warm-up and a zero conversion, then 16 levels over +-0.95 v, largest swings first
 .param vicm=0.8
 .param vd0=0 vd1=0 vd2=-0.95 vd3=0.95 vd4=-0.823333 vd5=0.823333
