@@ -26,7 +26,8 @@ is listed in ``signoff/pending``.
      - ``tests/test_ctrl.py`` fails when a make and a break of one node share an edge, and checks every
        phase against the schedule. The gain bench drives the array through the real drivers from the
        RTL. A gain run at the typical corner, outside CI, with 40 fF more on the a_amp driver line
-       (roughly 100 ps more delay) gave 5.6995 and 5.6996 for arrays A and B, the same as without it.
+       (estimated at about 100 ps more delay from the cell's drive, not measured) gave 5.6995 and 5.6996
+       for arrays A and B, the same as without it.
    * - R2
      - A comparator with a signal pair and a reference pair compares one gate with one tap at the outer
        thresholds, so its threshold follows the common mode (about 100 mV at 0.85 V).

@@ -46,7 +46,33 @@ once after the last. A conversion takes 100 cycles of the 20 MHz clock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `signoff run signoff/biera.toml`, the run that CI
+makes, on the schematic with estimated wire loads (no block is drawn yet, so nothing is extracted).
+Corners: typical tt 1.8 V 27 °C; slow ss 1.62 V 0 °C with high resistors and capacitors; fast ff
+1.98 V 85 °C with low resistors and capacitors. Rows with samples take the worst of 30 fixed-seed
+mismatch draws.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Settling to 0.05 % of a 1 V step | ≤ 400 ns (extracted) | 155 ns | 214 ns | 120 ns | met on the schematic; extracted run waits for the layout |
+| Differential phase margin | ≥ 60° | 74.2° | 74.3° | 75.5° | met |
+| Common-mode phase margin | ≥ 45° | 67.1° | 68.3° | 65.5° | met |
+| Bias start-up | ≤ 10 µs | 1.29 µs | 1.41 µs | 1.18 µs | met |
+| Residue gain, worse of arrays A and B | 5.70 ± 0.5 % | | 5.6949 (−0.09 %), 30 samples | | met, and the 0.25 % stretch row too |
+| Residue amplifier output offset (project row) | ±30 mV | | −19.3 mV worst, 30 samples | | met |
+| Sub-ADC threshold error | ≤ 30 mV | | 9.5 mV, 30 samples | | met |
+| Threshold error at input common mode 0.75 and 0.85 V (project row) | ≤ 30 mV | | 3.5 mV, nominal | | met |
+| Threshold error at amplifier output common mode 0.80 ± 0.01 V (project row) | ≤ 30 mV | | 3.5 mV, nominal | | met |
+| DC error of 16 inputs over ±0.95 V after the zero code | ≤ 2 LSB | 0.84 LSB | 0.69 LSB | 1.40 LSB | met |
+| Offset, code at zero input less 512 | reported | 0 LSB | 0 LSB | 0 LSB | reported |
+| Power, supply and references | ≤ 500 µW at typical | 267 µW | (200 µW) | (398 µW) | met |
+| Model ENOB, model agreement | ≥ 9.0 bits, ≤ 1 LSB | | | | open: the model is not built |
+| Logic bench, reset test, routed slack and violations | 0, 0, ≥ 0 ns, 0 | | | | open: not built |
+
+Power at the slow and fast corners is printed for information; the row is set at typical. The logic
+runs under d_cosim and draws nothing in ngspice, so its power is not included. The planted fault (the
+Miller capacitors drawn 4 × 4 µm) fails the differential stability row, as it must. Open items and their
+reasons are listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
