@@ -71,3 +71,35 @@ First conversion after reset is wrong
    refresh, and its refresh capacitors are charged only in the amplify windows, which makes the
    first conversion the likely victim. The sequencer no longer flags the first code after reset as
    valid, and the convert bench runs that conversion as a warm-up.
+
+Corner crossings
+----------------
+
+Each block's short bench was run once outside CI at the crossings of process and supply that the
+specification's ranges allow, on the schematic, with ``signoff sim ... --at vdd=1.62,1.98``. Every
+figure held its row, so no case was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Fast process, 1.62 V, 85 °C
+     - Slow process, 1.98 V, 0 °C
+   * - stability (differential, common-mode phase margin)
+     - 75.6°, 65.8°
+     - 74.5°, 67.5°
+   * - settle
+     - 170 ns
+     - not run
+   * - startup
+     - 1.33 µs
+     - 1.23 µs
+   * - gain (worse of arrays A and B)
+     - 5.6960
+     - 5.6998
+   * - thresholds (nominal)
+     - 2.5 mV
+     - 3.5 mV
+
+The crossing of passives against transistors (typical transistors with high or low resistors and
+capacitors) was not run.
