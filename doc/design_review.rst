@@ -35,8 +35,8 @@ is listed in ``signoff/pending``.
      - Switched-capacitor comparator input: the signal is sampled with the gate at vcm, then the
        capacitor moves to the ladder tap, and the latch sees the difference at a fixed common mode.
      - Thresholds bench at the slow corner, 30 samples, and the project rows at input common mode
-       0.75 and 0.85 V and amplifier-output common mode 0.79 and 0.81 V. The convert run at 0.85 V
-       input common mode is not yet covered.
+       0.75 and 0.85 V and amplifier-output common mode 0.79 and 0.81 V, slow corner, nominal only (no
+       mismatch draws, to keep CI short). The convert run at 0.85 V input common mode is not yet covered.
    * - R3
      - Ladder current through the shared 50 Ω reference pins shrank the DAC span by 0.31 %, and the DC
        budget counted one conversion where the row subtracts two.

@@ -46,8 +46,9 @@ once after the last. A conversion takes 100 cycles of the 20 MHz clock.
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/biera.toml`, the run that CI
-makes, on the schematic with estimated wire loads (no block is drawn yet, so nothing is extracted).
+Every figure below comes from one whole run of `.ci/run` in a clean clone, which runs
+`signoff run signoff/biera.toml`. All are schematic figures with estimated wire loads, because no block
+is drawn yet and nothing is extracted.
 Corners: typical tt 1.8 V 27 °C; slow ss 1.62 V 0 °C with high resistors and capacitors; fast ff
 1.98 V 85 °C with low resistors and capacitors. Rows with samples take the worst of 30 fixed-seed
 mismatch draws.
@@ -69,7 +70,9 @@ mismatch draws.
 | Model ENOB, model agreement | ≥ 9.0 bits, ≤ 1 LSB | | | | open: the model is not built |
 | Logic bench, reset test, routed slack and violations | 0, 0, ≥ 0 ns, 0 | | | | open: not built |
 
-Power at the slow and fast corners is printed for information; the row is set at typical. The logic
+Power is the supply's plus what each bench reference delivers, averaged over every judged conversion;
+a reference that sinks current is not credited. Power at the slow and fast corners is printed for
+information; the row is set at typical. The logic
 runs under d_cosim and draws nothing in ngspice, so its power is not included. The planted fault (the
 Miller capacitors drawn 4 × 4 µm) fails the differential stability row, as it must. Open items and their
 reasons are listed in `signoff/pending`, which CI prints.
@@ -87,7 +90,10 @@ failing item is on the pending list, `signoff/pending`, with its reason.
 | `make test` | runs the unit tests, then `signoff run signoff/biera.toml` whole, then prints `signoff/pending` |
 | `signoff sim signoff/biera.toml BENCH --corner typical` | one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs its packages, builds from source and runs `make test`.
+CI runs `.ci/run`, which installs its packages, builds from source and runs `make test`. One whole run
+of `.ci/run` in a clean clone on an 8-core machine took 2334 s (39 min), with one or two other
+simulations running beside it for part of that time. The three converter runs are the long pole, at
+about 35 to 40 minutes each under that load. The benches with 30 samples add about 75 core-minutes.
 
 ## Documents
 
