@@ -32,6 +32,8 @@ def parse(text):
             number = math.floor((time_ps / 1000 - FIRST_EDGE_NS) / PERIOD_NS) - 1
             if number == WARM_UP:
                 raise BenchError("a code was flagged valid for the warm-up conversion")
+            if not 0 < number < CONVERSIONS:
+                raise BenchError(f"a code at {time_ps} ps belongs to no conversion of the bench")
             if number in codes:
                 raise BenchError(f"two codes for conversion {number}")
             if not 0 <= code <= 1023:

@@ -1,3 +1,4 @@
+* biera_caparray: four half-arrays of 67 mim units, common centroid, with dummies
 .subckt biera_caparray
 + top_ap cf_ap s0_ap s1_ap s2_ap s3_ap s4_ap s5_ap s6_ap sx_ap
 + top_an cf_an s0_an s1_an s2_an s3_an s4_an s5_an s6_an sx_an

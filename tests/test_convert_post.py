@@ -83,6 +83,12 @@ def test_a_code_for_the_warm_up_fails():
         post.parse("biera_code 512 0 6051000\n" + text)
 
 
+def test_a_code_outside_the_run_fails():
+    text = log([ideal(volts) for volts in INPUTS])
+    with pytest.raises(post.BenchError):
+        post.parse(text + "\nbiera_code 512 0 96051000")
+
+
 def test_missing_code_fails():
     codes = [ideal(volts) for volts in INPUTS][:-1]
     with pytest.raises(post.BenchError):
