@@ -91,9 +91,9 @@ failing item is on the pending list, `signoff/pending`, with its reason.
 | `signoff sim signoff/biera.toml BENCH --corner typical` | one bench at one corner while designing |
 
 CI runs `.ci/run`, which installs its packages, builds from source and runs `make test`. One whole run
-of `.ci/run` in a clean clone on an 8-core machine took 2334 s (39 min), with one or two other
-simulations running beside it for part of that time. The three converter runs are the long pole, at
-about 35 to 40 minutes each under that load. The benches with 30 samples add about 75 core-minutes.
+of `.ci/run` in a clean clone on an 8-core machine, with nothing else running, took 2366 s (39 min).
+The three converter runs are the long pole, at about 39 minutes each. The benches with 30 samples add
+about 75 core-minutes.
 
 ## Documents
 
