@@ -4,8 +4,10 @@ JOBS    ?= $(shell nproc)
 
 RTL      := rtl/biera_ctrl.sv rtl/biera_cosim.sv
 COSIM    := build/rtl/biera_cosim.vvp
+LAYOUTS  := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl convert test pytest signoff pending clean
+.PHONY: all rtl layout convert test pytest signoff crossings pending clean
 
 all: convert
 
@@ -15,16 +17,27 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s biera_cosim $(RTL)
 
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	$(MAGIC) $< > build/gds/$*.log 2>&1
+	test -s $@
+
 convert: rtl
 	$(SIGNOFF) sim $(CONFIG) convert --corner typical
 
-test: rtl pytest signoff pending
+test: rtl layout pytest signoff pending
 
 pytest: rtl
 	python3 -m pytest -q tests
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# process, supply, temperature and passive crossings, run by hand outside CI
+crossings: rtl
+	$(SIGNOFF) run records/crossings.toml -j $(JOBS)
 
 pending:
 	@echo "signoff/pending:"

@@ -72,6 +72,40 @@ First conversion after reset is wrong
    first conversion the likely victim. The sequencer no longer flags the first code after reset as
    valid, and the convert bench runs that conversion as a warm-up.
 
+Drawn capacitor array
+---------------------
+
+MIM spacing to a metal 3 mesh
+   A vss mesh in metal 3 around every unit broke Magic's capm.11 rule, which keeps a MIM capacitor
+   1.34 µm from any other metal 3. KLayout's deck does not flag it. The shields moved to metal 2 over
+   the gaps, and the bottom-plate tracks to metal 1 underneath.
+
+Metal 2 via pads too close
+   Tracks in metal 2 with 0.4 µm via pads on a 0.44 µm pitch left 0.09 µm between pads against the
+   0.14 µm rule. The tracks are now in metal 1, with only the landing pads in metal 2.
+
+First GDS at twice the size
+   In batch Magic, ``box values`` is not in internal units unless ``units internal`` is set, so the
+   first array came out twice as large. The layout script sets the units before it draws.
+
+Ratio rounded to six digits
+   ngspice's ``$&vector`` substitution keeps about six significant digits, so 5.699996 printed as
+   5.7, which would pass or fail the 5.70 limit by rounding alone. The ratio deck copies each result
+   into a plot of its own and builds its vectors element by element.
+
+Summing strap beside the other array
+   With the rows ordered ap, an, bp, bn repeating, a summing-node strap ran beside rows of the other
+   array, whose bottom plates sit on the amplifier output while it amplifies. The ratio row cannot see
+   this coupling, because it measures each half-array's own nets, but the settle step moved by
+   +0.9 %. A fully alternating order moved it by −0.33 %. Array A now holds the outer eight rows and
+   array B the inner eight, with grounded metal 4 and metal 5 shields where they meet, which leaves at
+   most 0.04 fF from a summing node to the other array's bottom plates.
+
+Drawn ratio at 5.6999 with the wiring alone
+   The wiring alone put Cs/Cf at 5.6999, with no margin under 5.70. Each cf unit's bottom-plate strip
+   is widened by 0.2 µm under the summing strap, which adds about 0.16 fF to every Cf alike and brings
+   the extracted ratios to 5.691 to 5.696 at the three corners.
+
 Corner crossings
 ----------------
 

@@ -358,47 +358,4 @@ xc_dmy_71 dmy vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xc_dmy_72 dmy vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xc_dmy_73 dmy vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* wire and bottom-plate estimates
-* a bottom plate adds about 0.5 ff to substrate (met3 area and fringe), a segment strap about 6 ff
-* the summing plate of a half-array carries about 20 ff of met4 strap and lead to the amplifier
-ctop_ap top_ap vss 20f
-ccf_ap cf_ap vss 11f
-cs0_ap s0_ap vss 10f
-cs1_ap s1_ap vss 10f
-cs2_ap s2_ap vss 10f
-cs3_ap s3_ap vss 10f
-cs4_ap s4_ap vss 10f
-cs5_ap s5_ap vss 10f
-cs6_ap s6_ap vss 10f
-csx_ap sx_ap vss 4.5f
-ctop_an top_an vss 20f
-ccf_an cf_an vss 11f
-cs0_an s0_an vss 10f
-cs1_an s1_an vss 10f
-cs2_an s2_an vss 10f
-cs3_an s3_an vss 10f
-cs4_an s4_an vss 10f
-cs5_an s5_an vss 10f
-cs6_an s6_an vss 10f
-csx_an sx_an vss 4.5f
-ctop_bp top_bp vss 20f
-ccf_bp cf_bp vss 11f
-cs0_bp s0_bp vss 10f
-cs1_bp s1_bp vss 10f
-cs2_bp s2_bp vss 10f
-cs3_bp s3_bp vss 10f
-cs4_bp s4_bp vss 10f
-cs5_bp s5_bp vss 10f
-cs6_bp s6_bp vss 10f
-csx_bp sx_bp vss 4.5f
-ctop_bn top_bn vss 20f
-ccf_bn cf_bn vss 11f
-cs0_bn s0_bn vss 10f
-cs1_bn s1_bn vss 10f
-cs2_bn s2_bn vss 10f
-cs3_bn s3_bn vss 10f
-cs4_bn s4_bn vss 10f
-cs5_bn s5_bn vss 10f
-cs6_bn s6_bn vss 10f
-csx_bn sx_bn vss 4.5f
 .ends biera_caparray
