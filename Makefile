@@ -7,7 +7,7 @@ COSIM    := build/rtl/biera_cosim.vvp
 LAYOUTS  := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout convert test pytest signoff crossings pending clean
+.PHONY: all rtl layout convert test pytest signoff crossings review pending clean
 
 all: convert
 
@@ -32,12 +32,17 @@ test: rtl layout pytest signoff pending
 pytest: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run signoff/biera_core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # process, supply, temperature and passive crossings, run by hand outside CI
 crossings: rtl
 	$(SIGNOFF) run records/crossings.toml -j $(JOBS)
+
+# converter runs of the design review at input common mode, late input step and fast mismatch
+review: rtl layout
+	$(SIGNOFF) run records/review.toml -j $(JOBS)
 
 pending:
 	@echo "signoff/pending:"

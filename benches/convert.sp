@@ -2,32 +2,51 @@ biera convert: 16 dc inputs and zero through the whole converter
 .include spice/biera_analog.spice
 .include benches/biera_logic.inc
 
-* klu gives the same codes about a quarter faster
-.options klu
+* klu and device bypass each cut the run time, with the same codes
+.options klu bypass=1
 
-* inputs: a warm-up and a zero conversion, then 16 levels over +-0.95 v, largest swings first
+* 20 mhz sine clock, squared by the sequencer's 0.81 v input
+* a trapezoid's four corners a cycle each force a run of short steps, and the sine has none. vmark
+* puts one breakpoint 0.1 ns after each rising crossing, so the edge does not move with the step
+.param tclk=50n
+.param tedge={acos(1-0.81/(vdd/2))/(6.283185307*20e6)}
+.csparam tclk={tclk}
+.csparam tedge={tedge}
+vclk clk 0 sin({vdd/2} {vdd/2} 20meg 0 0 -90)
+vmark mark 0 pwl({tedge+0.1n} 0 {tedge+0.1n+tclk} 0) r={tedge+0.1n}
+rmark mark 0 1meg
+
+* inputs: a warm-up and a zero conversion, then 16 levels over +-0.95 v, largest swings first.
+* each level is sampled at cycle 50 of its conversion and steps to the next tchange later
 .param vicm=0.8
+.param tchange=2u
+.param tramp=1n
 .param vd0=0 vd1=0 vd2=-0.95 vd3=0.95 vd4=-0.823333 vd5=0.823333
 .param vd6=-0.696667 vd7=0.696667 vd8=-0.57 vd9=0.57 vd10=-0.443333 vd11=0.443333
 .param vd12=-0.316667 vd13=0.316667 vd14=-0.19 vd15=0.19 vd16=-0.063333 vd17=0.063333
-vsrcp srcp 0 pwl(0 {vicm+vd0/2} 5500n {vicm+vd0/2} 5501n {vicm+vd1/2}
-+ 10500n {vicm+vd1/2} 10501n {vicm+vd2/2} 15500n {vicm+vd2/2} 15501n {vicm+vd3/2}
-+ 20500n {vicm+vd3/2} 20501n {vicm+vd4/2} 25500n {vicm+vd4/2} 25501n {vicm+vd5/2}
-+ 30500n {vicm+vd5/2} 30501n {vicm+vd6/2} 35500n {vicm+vd6/2} 35501n {vicm+vd7/2}
-+ 40500n {vicm+vd7/2} 40501n {vicm+vd8/2} 45500n {vicm+vd8/2} 45501n {vicm+vd9/2}
-+ 50500n {vicm+vd9/2} 50501n {vicm+vd10/2} 55500n {vicm+vd10/2} 55501n {vicm+vd11/2}
-+ 60500n {vicm+vd11/2} 60501n {vicm+vd12/2} 65500n {vicm+vd12/2} 65501n {vicm+vd13/2}
-+ 70500n {vicm+vd13/2} 70501n {vicm+vd14/2} 75500n {vicm+vd14/2} 75501n {vicm+vd15/2}
-+ 80500n {vicm+vd15/2} 80501n {vicm+vd16/2} 85500n {vicm+vd16/2} 85501n {vicm+vd17/2})
-vsrcn srcn 0 pwl(0 {vicm-vd0/2} 5500n {vicm-vd0/2} 5501n {vicm-vd1/2}
-+ 10500n {vicm-vd1/2} 10501n {vicm-vd2/2} 15500n {vicm-vd2/2} 15501n {vicm-vd3/2}
-+ 20500n {vicm-vd3/2} 20501n {vicm-vd4/2} 25500n {vicm-vd4/2} 25501n {vicm-vd5/2}
-+ 30500n {vicm-vd5/2} 30501n {vicm-vd6/2} 35500n {vicm-vd6/2} 35501n {vicm-vd7/2}
-+ 40500n {vicm-vd7/2} 40501n {vicm-vd8/2} 45500n {vicm-vd8/2} 45501n {vicm-vd9/2}
-+ 50500n {vicm-vd9/2} 50501n {vicm-vd10/2} 55500n {vicm-vd10/2} 55501n {vicm-vd11/2}
-+ 60500n {vicm-vd11/2} 60501n {vicm-vd12/2} 65500n {vicm-vd12/2} 65501n {vicm-vd13/2}
-+ 70500n {vicm-vd13/2} 70501n {vicm-vd14/2} 75500n {vicm-vd14/2} 75501n {vicm-vd15/2}
-+ 80500n {vicm-vd15/2} 80501n {vicm-vd16/2} 85500n {vicm-vd16/2} 85501n {vicm-vd17/2})
+.param ts0={tedge+70*tclk+tchange} ts1={tedge+170*tclk+tchange} ts2={tedge+270*tclk+tchange} ts3={tedge+370*tclk+tchange}
+.param ts4={tedge+470*tclk+tchange} ts5={tedge+570*tclk+tchange} ts6={tedge+670*tclk+tchange} ts7={tedge+770*tclk+tchange}
+.param ts8={tedge+870*tclk+tchange} ts9={tedge+970*tclk+tchange} ts10={tedge+1070*tclk+tchange} ts11={tedge+1170*tclk+tchange}
+.param ts12={tedge+1270*tclk+tchange} ts13={tedge+1370*tclk+tchange} ts14={tedge+1470*tclk+tchange} ts15={tedge+1570*tclk+tchange}
+.param ts16={tedge+1670*tclk+tchange}
+vsrcp srcp 0 pwl(0 {vicm+vd0/2} {ts0} {vicm+vd0/2} {ts0+tramp} {vicm+vd1/2}
++ {ts1} {vicm+vd1/2} {ts1+tramp} {vicm+vd2/2} {ts2} {vicm+vd2/2} {ts2+tramp} {vicm+vd3/2}
++ {ts3} {vicm+vd3/2} {ts3+tramp} {vicm+vd4/2} {ts4} {vicm+vd4/2} {ts4+tramp} {vicm+vd5/2}
++ {ts5} {vicm+vd5/2} {ts5+tramp} {vicm+vd6/2} {ts6} {vicm+vd6/2} {ts6+tramp} {vicm+vd7/2}
++ {ts7} {vicm+vd7/2} {ts7+tramp} {vicm+vd8/2} {ts8} {vicm+vd8/2} {ts8+tramp} {vicm+vd9/2}
++ {ts9} {vicm+vd9/2} {ts9+tramp} {vicm+vd10/2} {ts10} {vicm+vd10/2} {ts10+tramp} {vicm+vd11/2}
++ {ts11} {vicm+vd11/2} {ts11+tramp} {vicm+vd12/2} {ts12} {vicm+vd12/2} {ts12+tramp} {vicm+vd13/2}
++ {ts13} {vicm+vd13/2} {ts13+tramp} {vicm+vd14/2} {ts14} {vicm+vd14/2} {ts14+tramp} {vicm+vd15/2}
++ {ts15} {vicm+vd15/2} {ts15+tramp} {vicm+vd16/2} {ts16} {vicm+vd16/2} {ts16+tramp} {vicm+vd17/2})
+vsrcn srcn 0 pwl(0 {vicm-vd0/2} {ts0} {vicm-vd0/2} {ts0+tramp} {vicm-vd1/2}
++ {ts1} {vicm-vd1/2} {ts1+tramp} {vicm-vd2/2} {ts2} {vicm-vd2/2} {ts2+tramp} {vicm-vd3/2}
++ {ts3} {vicm-vd3/2} {ts3+tramp} {vicm-vd4/2} {ts4} {vicm-vd4/2} {ts4+tramp} {vicm-vd5/2}
++ {ts5} {vicm-vd5/2} {ts5+tramp} {vicm-vd6/2} {ts6} {vicm-vd6/2} {ts6+tramp} {vicm-vd7/2}
++ {ts7} {vicm-vd7/2} {ts7+tramp} {vicm-vd8/2} {ts8} {vicm-vd8/2} {ts8+tramp} {vicm-vd9/2}
++ {ts9} {vicm-vd9/2} {ts9+tramp} {vicm-vd10/2} {ts10} {vicm-vd10/2} {ts10+tramp} {vicm-vd11/2}
++ {ts11} {vicm-vd11/2} {ts11+tramp} {vicm-vd12/2} {ts12} {vicm-vd12/2} {ts12+tramp} {vicm-vd13/2}
++ {ts13} {vicm-vd13/2} {ts13+tramp} {vicm-vd14/2} {ts14} {vicm-vd14/2} {ts14+tramp} {vicm-vd15/2}
++ {ts15} {vicm-vd15/2} {ts15+tramp} {vicm-vd16/2} {ts16} {vicm-vd16/2} {ts16+tramp} {vicm-vd17/2})
 rsrcp srcp vinp 1k
 rsrcn srcn vinn 1k
 
@@ -46,8 +65,7 @@ rvcm vcm_src vcm 50
 vvcmi vcmi_src 0 0.4
 rvcmi vcmi_src vcmi 50
 
-* 20 mhz clock with 1 ns edges; reset released before the edge that starts conversion 0
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+* reset released before the edge that starts conversion 0
 vrst rst_n 0 pwl(0 0 980n 0 981n {vdd})
 
 xlogic clk rst_n cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
@@ -78,28 +96,29 @@ save srcp srcn vinp vinn xdut.outp xdut.outn cmp0 cmp3 cmp6 strobe
 + vdd refp_src refn_src ladp_src ladn_src vcm_src vcmi_src
 + vvdd#branch vrefp#branch vrefn#branch vladp#branch vladn#branch vvcm#branch vvcmi#branch
 * the maximum step is set, because an unset one follows the print step
-tran 1n 91200n 0 1n
+tran 1n 91200n 0 20n
 
 * inputs at each sampling instant, read by the post script
 let vin_d = v(srcp) - v(srcn)
-meas tran vin0 find vin_d at=3500n
-meas tran vin1 find vin_d at=8500n
-meas tran vin2 find vin_d at=13500n
-meas tran vin3 find vin_d at=18500n
-meas tran vin4 find vin_d at=23500n
-meas tran vin5 find vin_d at=28500n
-meas tran vin6 find vin_d at=33500n
-meas tran vin7 find vin_d at=38500n
-meas tran vin8 find vin_d at=43500n
-meas tran vin9 find vin_d at=48500n
-meas tran vin10 find vin_d at=53500n
-meas tran vin11 find vin_d at=58500n
-meas tran vin12 find vin_d at=63500n
-meas tran vin13 find vin_d at=68500n
-meas tran vin14 find vin_d at=73500n
-meas tran vin15 find vin_d at=78500n
-meas tran vin16 find vin_d at=83500n
-meas tran vin17 find vin_d at=88500n
+let j = 0
+while j < 18
+  let t = tedge + (70 + 100*j)*tclk
+  meas tran vin$&j find vin_d at=$&t
+  let j = j + 1
+end
+
+* output common mode less vcm where the sub-adc samples the residues (cycles 65, 80 and 95)
+let ocm_error = (v(xdut.outp) + v(xdut.outn))/2 - v(vcm_src)
+let j = 1
+while j < 18
+  let k = 2
+  while k < 5
+    let t = tedge + (20 + 100*j + 35 + 15*k)*tclk
+    meas tran ocm{$&j}_{$&k} find ocm_error at=$&t
+    let k = k + 1
+  end
+  let j = j + 1
+end
 
 * power each source delivers, averaged over every conversion but the warm-up
 let w_vdd = -v(vdd)*vvdd#branch

@@ -1,4 +1,4 @@
-"""Figures of the convert bench, from its ngspice log: DC error, offset and power."""
+"""Figures of the convert bench, from its ngspice log: DC error, offset, power and output common mode."""
 
 import math
 import os
@@ -9,6 +9,7 @@ from pathlib import Path
 LSB = 2.0 / 1024
 CONVERSIONS = 18
 WARM_UP, ZERO = 0, 1
+INSTANTS = (2, 3, 4)
 FIRST_EDGE_NS, PERIOD_NS = 1000.0, 5000.0
 
 REFERENCES = ["p_refp", "p_refn", "p_ladp", "p_ladn", "p_vcm", "p_vcmi"]
@@ -20,8 +21,12 @@ class BenchError(Exception):
 
 
 def parse(text):
-    """(codes by conversion, inputs by conversion, delivered powers by source) from the log."""
-    codes, inputs, powers = {}, {}, {}
+    """(codes, inputs, delivered powers, output common-mode errors) from the log.
+
+    Codes and inputs are keyed by conversion, powers by source, and common-mode errors by
+    (conversion, sub-ADC sampling instant 2 to 4).
+    """
+    codes, inputs, powers, common_mode = {}, {}, {}, {}
     for line in text.splitlines():
         if line.startswith("biera_code"):
             words = line.split()
@@ -40,15 +45,17 @@ def parse(text):
                 raise BenchError(f"code {code} out of range")
             codes[number] = code
             continue
-        match = re.match(r"\s*(vin(\d+)|p_\w+)\s*=\s*(\S+)", line)
+        match = re.match(r"\s*(vin(\d+)|ocm(\d+)_(\d)|p_\w+)\s*=\s*(\S+)", line)
         if match:
-            if not re.fullmatch(NUMBER, match[3]):
+            if not re.fullmatch(NUMBER, match[5]):
                 raise BenchError(f"unreadable value: {line!r}")
             if match[2] is not None:
-                inputs[int(match[2])] = float(match[3])
+                inputs[int(match[2])] = float(match[5])
+            elif match[3] is not None:
+                common_mode[int(match[3]), int(match[4])] = float(match[5])
             else:
-                powers[match[1]] = float(match[3])
-    return codes, inputs, powers
+                powers[match[1]] = float(match[5])
+    return codes, inputs, powers, common_mode
 
 
 def dc_figures(codes, inputs):
@@ -74,12 +81,22 @@ def power_uw(powers):
     return 1e6 * (powers["p_vdd"] + sum(max(powers[name], 0.0) for name in REFERENCES))
 
 
+def common_mode_error_mv(common_mode):
+    """Output common mode less vcm at the sub-ADC's sampling instants, the largest in size, with its sign."""
+    wanted = [(number, instant) for number in range(CONVERSIONS) if number != WARM_UP for instant in INSTANTS]
+    missing = [key for key in wanted if key not in common_mode]
+    if missing:
+        raise BenchError(f"no output common mode for (conversion, instant) {missing}")
+    worst = max(wanted, key=lambda key: abs(common_mode[key]))
+    return 1000 * common_mode[worst], worst
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     log = folder / "run.log"
     if not log.is_file():
         raise BenchError(f"no log in {folder}")
-    codes, inputs, powers = parse(log.read_text(errors="replace"))
+    codes, inputs, powers, common_mode = parse(log.read_text(errors="replace"))
     worst, offset, errors = dc_figures(codes, inputs)
     print("conversion  input_mV  code  deviation_LSB")
     for number in range(CONVERSIONS):
@@ -89,6 +106,9 @@ def main():
     print(f"dc_error_lsb = {worst:.3f}")
     print(f"offset_lsb = {offset}")
     print(f"power_uw = {power_uw(powers):.2f}")
+    error, (number, instant) = common_mode_error_mv(common_mode)
+    print(f"out_cm_error_mv = {error:.2f}")
+    print(f"worst output common mode at conversion {number}, sub-ADC sampling instant {instant}")
 
 
 if __name__ == "__main__":

@@ -22,7 +22,15 @@ def ideal(volts, gain=1.0, offset=0):
     return min(max(math.floor(gain * volts / post.LSB + 512.5) + offset, 0), 1023)
 
 
-def log(codes, inputs=INPUTS, powers=POWERS):
+CODES = [ideal(volts) for volts in INPUTS]
+
+
+def flat_common_mode(millivolts=3.0):
+    return {(number, instant): millivolts / 1000 for number in range(post.CONVERSIONS)
+            if number != post.WARM_UP for instant in post.INSTANTS}
+
+
+def log(codes, inputs=INPUTS, powers=POWERS, common_mode=None):
     lines = ["Doing analysis at TEMP = 27.000000"]
     for number, code in enumerate(codes):
         if number == post.WARM_UP:
@@ -31,11 +39,13 @@ def log(codes, inputs=INPUTS, powers=POWERS):
         lines.append(f"biera_code {code} 0 {time_ps}")
     lines += [f"vin{number}            =  {volts:.6e}" for number, volts in enumerate(inputs)]
     lines += [f"{name}              =  {value:.6e}" for name, value in powers.items()]
+    common_mode = flat_common_mode() if common_mode is None else common_mode
+    lines += [f"ocm{number}_{instant}            =  {volts:.6e}" for (number, instant), volts in common_mode.items()]
     return "\n".join(lines)
 
 
 def figures(text):
-    codes, inputs, powers = post.parse(text)
+    codes, inputs, powers, _ = post.parse(text)
     worst, offset, _ = post.dc_figures(codes, inputs)
     return worst, offset, post.power_uw(powers)
 
@@ -131,3 +141,31 @@ def test_script_prints_the_figures(tmp_path):
     assert "dc_error_lsb = " in done.stdout
     assert "offset_lsb = 0" in done.stdout
     assert "power_uw = 201.50" in done.stdout
+    assert "out_cm_error_mv = 3.00" in done.stdout
+
+
+def test_common_mode_error_is_the_largest_in_size_with_its_sign():
+    for low, high in ((-0.012, 0.004), (0.004, -0.012)):
+        common_mode = flat_common_mode(1.0)
+        common_mode[3, 2] = low
+        common_mode[17, 4] = high
+        error, where = post.common_mode_error_mv(post.parse(log(CODES, common_mode=common_mode))[3])
+        assert error == pytest.approx(-12.0)
+        assert where == ((3, 2) if low < high else (17, 4))
+
+
+def test_common_mode_error_in_millivolts():
+    error, _ = post.common_mode_error_mv(post.parse(log(CODES, common_mode=flat_common_mode(7.5)))[3])
+    assert error == pytest.approx(7.5)
+
+
+def test_missing_common_mode_fails():
+    common_mode = flat_common_mode()
+    del common_mode[9, 3]
+    with pytest.raises(post.BenchError):
+        post.common_mode_error_mv(post.parse(log(CODES, common_mode=common_mode))[3])
+
+
+def test_garbled_common_mode_fails():
+    with pytest.raises(post.BenchError):
+        post.parse(log(CODES).replace("ocm5_3            =  3", "ocm5_3            =  three", 1))
