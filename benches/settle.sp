@@ -85,7 +85,7 @@ xsub vdd 0 vinp vinn outp outn vladp vladn vcm mux_in mux_out c_gate c_sig c_tap
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(vcm)
 tran 0.5n 3.75u 0 1n
 
 * final value from the end of a 1.5 us amplification, then the last time off by more than 0.5 mv
@@ -106,6 +106,11 @@ while k > 0
 end
 let settle_ns = (tlast - tstart)*1e9
 let step_v = vfinal
-print settle_ns step_v
+
+* output common mode against vcm over the same window
+let cm_error = (v(outp) + v(outn))/2 - v(vcm)
+meas tran cm_final avg cm_error from=3.65u to=3.75u
+let out_cm_error_mv = cm_final*1000
+print settle_ns step_v out_cm_error_mv
 .endc
 .end
