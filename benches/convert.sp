@@ -2,8 +2,8 @@ biera convert: 16 dc inputs and zero through the whole converter
 .include spice/biera_analog.spice
 .include benches/biera_logic.inc
 
-* klu and device bypass each cut the run time, with the same codes
-.options klu bypass=1
+* klu gives the same codes about a quarter faster
+.options klu
 
 * 20 mhz sine clock, squared by the sequencer's 0.81 v input
 * a trapezoid's four corners a cycle each force a run of short steps, and the sine has none. vmark

@@ -1,9 +1,10 @@
 * biera residue gain through the real sequence
-.include spice/biera_mdac.spice
+.include spice/biera_analog.spice
 .include benches/biera_logic.inc
 
 .param tclk=50n
-.param tfirst=25n
+.param tedge={acos(1-0.81/(vdd/2))/(6.283185307*20e6)}
+.param tfirst={tedge+tclk}
 .param vcmin=0.8
 
 * first decision +125 mv (four comparators), second +625 mv (six), input at dac level plus x
@@ -29,18 +30,28 @@
 vdd vdd 0 {vdd}
 vrefp_src vrefp_s 0 1.2453125
 vrefn_src vrefn_s 0 0.3546875
+vladp_src vladp_s 0 1.2453125
+vladn_src vladn_s 0 0.3546875
 vcm_src vcm_s 0 0.8
 vcmi_src vcmi_s 0 0.4
 rrefp vrefp_s vrefp 50
 rrefn vrefn_s vrefn 50
+rladp vladp_s vladp 50
+rladn vladn_s vladn 50
 rcm vcm_s vcm 50
 rcmi vcmi_s vcmi 50
 
-* clock, and a reset in the last cycle of each conversion
-vclk clk 0 pulse(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
+* 20 mhz sine clock, squared by the sequencer's 0.81 v input, as in the convert bench
+* the first crossing comes before the reset is released and is not counted. vmark puts one
+* breakpoint 0.1 ns after each rising crossing
+vclk clk 0 sin({vdd/2} {vdd/2} 20meg 0 0 -90)
+vmark mark 0 pwl({tedge+0.1n} 0 {tedge+0.1n+tclk} 0) r={tedge+0.1n}
+rmark mark 0 1meg
+
+* reset released between the first two crossings, and again in the last cycle of each conversion
 .param tr1={tfirst+(c1-1)*tclk+10n}
 .param tr2={tfirst+(c2-1)*tclk+10n}
-vrst rst_n 0 pwl(0 0 10n 0 11n {vdd}
+vrst rst_n 0 pwl(0 0 30n 0 31n {vdd}
 + {tr1} {vdd} {tr1+1n} 0 {tr1+10n} 0 {tr1+11n} {vdd}
 + {tr2} {vdd} {tr2+1n} 0 {tr2+10n} 0 {tr2+11n} {vdd})
 
@@ -80,27 +91,26 @@ xlogic clk rst_n cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
 + est0 est1 est2 est3 est4 est5 est6 est7 est8 est9 est10 est11 est12 est13 est14 est15
 + vdd 0 biera_logic
 
-* device under test, biased as in the converter
-xbias vdd 0 ibias biera_bias
-xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias outp outn
+* device under test wired as in the converter, with the sub-adc loading the outputs
+* the sub-adc decisions are not used, and its latches start low rather than at their mid-rail balance point
+.nodeset v(sub0)=0 v(sub1)=0 v(sub2)=0 v(sub3)=0 v(sub4)=0 v(sub5)=0 v(sub6)=0
+xdut vdd 0 vinp vinn vrefp vrefn vladp vladn vcm vcmi
 + a_vin a_top a_amp a_cfr a_out a_park a_xv
 + a_hi0 a_hi1 a_hi2 a_hi3 a_hi4 a_hi5 a_hi6 a_lo0 a_lo1 a_lo2 a_lo3 a_lo4 a_lo5 a_lo6
 + b_top b_amp b_cfr b_out b_park b_xv
 + b_hi0 b_hi1 b_hi2 b_hi3 b_hi4 b_hi5 b_hi6 b_lo0 b_lo1 b_lo2 b_lo3 b_lo4 b_lo5 b_lo6
-+ amp_rst out_short cm_share cm_charge biera_mdac
-
-* sub-adc load estimate, seven input capacitors and the multiplexer a side
-cloadp outp 0 0.3p
-cloadn outn 0 0.3p
++ amp_rst out_short cm_share cm_charge mux_in mux_out c_gate c_sig c_tap strobe
++ sub0 sub1 sub2 sub3 sub4 sub5 sub6
++ biera_analog
 
 .option klu
 
 .control
 set num_threads=1
-save v(outp) v(outn)
-tran 5n $&tstop 0 5n
+save xdut.outp xdut.outn
+tran 5n $&tstop 0 20n
 
-let vd = v(outp) - v(outn)
+let vd = v(xdut.outp) - v(xdut.outn)
 
 * output at the sampling edges s2 (cycle 65) and s3 (cycle 80)
 let tclk = 50e-9

@@ -187,6 +187,8 @@ xshort outp outn out_short_on out_short_off vdd vss biera_tgate wn=2 wp=4 $ clea
 
 * switch drivers
 * each control is inverted once to its _off rail and again to its _on rail
+* a dac bit's first stage is an and-or-invert that keeps the bit on while the delayed amplify control
+* of its array is high (see dac hold below)
 xdb_a_vin a_vin vss vss vdd vdd a_vin_off sky130_fd_sc_hd__inv_4 $ 16 gates of 2/4 and 1/2
 xd_a_vin a_vin_off vss vss vdd vdd a_vin_on sky130_fd_sc_hd__inv_2
 xdb_a_top a_top vss vss vdd vdd a_top_off sky130_fd_sc_hd__inv_1 $ 2 small gates
@@ -199,33 +201,33 @@ xdb_a_park a_park vss vss vdd vdd a_park_off sky130_fd_sc_hd__inv_2 $ 14 gates o
 xd_a_park a_park_off vss vss vdd vdd a_park_on sky130_fd_sc_hd__inv_1
 xdb_a_xv a_xv vss vss vdd vdd a_xv_off sky130_fd_sc_hd__inv_1
 xd_a_xv a_xv_off vss vss vdd vdd a_xv_on sky130_fd_sc_hd__inv_1
-xdb_a_hi0 a_hi0 vss vss vdd vdd a_hi0_off sky130_fd_sc_hd__inv_1 $ 2 gates of 2/4
+xdb_a_hi0 a_hi0_on a_dac_hold a_hi0 vss vss vdd vdd a_hi0_off sky130_fd_sc_hd__a21oi_1 $ 2 gates of 2/4
 xd_a_hi0 a_hi0_off vss vss vdd vdd a_hi0_on sky130_fd_sc_hd__inv_1
-xdb_a_hi1 a_hi1 vss vss vdd vdd a_hi1_off sky130_fd_sc_hd__inv_1
+xdb_a_hi1 a_hi1_on a_dac_hold a_hi1 vss vss vdd vdd a_hi1_off sky130_fd_sc_hd__a21oi_1
 xd_a_hi1 a_hi1_off vss vss vdd vdd a_hi1_on sky130_fd_sc_hd__inv_1
-xdb_a_hi2 a_hi2 vss vss vdd vdd a_hi2_off sky130_fd_sc_hd__inv_1
+xdb_a_hi2 a_hi2_on a_dac_hold a_hi2 vss vss vdd vdd a_hi2_off sky130_fd_sc_hd__a21oi_1
 xd_a_hi2 a_hi2_off vss vss vdd vdd a_hi2_on sky130_fd_sc_hd__inv_1
-xdb_a_hi3 a_hi3 vss vss vdd vdd a_hi3_off sky130_fd_sc_hd__inv_1
+xdb_a_hi3 a_hi3_on a_dac_hold a_hi3 vss vss vdd vdd a_hi3_off sky130_fd_sc_hd__a21oi_1
 xd_a_hi3 a_hi3_off vss vss vdd vdd a_hi3_on sky130_fd_sc_hd__inv_1
-xdb_a_hi4 a_hi4 vss vss vdd vdd a_hi4_off sky130_fd_sc_hd__inv_1
+xdb_a_hi4 a_hi4_on a_dac_hold a_hi4 vss vss vdd vdd a_hi4_off sky130_fd_sc_hd__a21oi_1
 xd_a_hi4 a_hi4_off vss vss vdd vdd a_hi4_on sky130_fd_sc_hd__inv_1
-xdb_a_hi5 a_hi5 vss vss vdd vdd a_hi5_off sky130_fd_sc_hd__inv_1
+xdb_a_hi5 a_hi5_on a_dac_hold a_hi5 vss vss vdd vdd a_hi5_off sky130_fd_sc_hd__a21oi_1
 xd_a_hi5 a_hi5_off vss vss vdd vdd a_hi5_on sky130_fd_sc_hd__inv_1
-xdb_a_hi6 a_hi6 vss vss vdd vdd a_hi6_off sky130_fd_sc_hd__inv_1
+xdb_a_hi6 a_hi6_on a_dac_hold a_hi6 vss vss vdd vdd a_hi6_off sky130_fd_sc_hd__a21oi_1
 xd_a_hi6 a_hi6_off vss vss vdd vdd a_hi6_on sky130_fd_sc_hd__inv_1
-xdb_a_lo0 a_lo0 vss vss vdd vdd a_lo0_off sky130_fd_sc_hd__inv_1
+xdb_a_lo0 a_lo0_on a_dac_hold a_lo0 vss vss vdd vdd a_lo0_off sky130_fd_sc_hd__a21oi_1
 xd_a_lo0 a_lo0_off vss vss vdd vdd a_lo0_on sky130_fd_sc_hd__inv_1
-xdb_a_lo1 a_lo1 vss vss vdd vdd a_lo1_off sky130_fd_sc_hd__inv_1
+xdb_a_lo1 a_lo1_on a_dac_hold a_lo1 vss vss vdd vdd a_lo1_off sky130_fd_sc_hd__a21oi_1
 xd_a_lo1 a_lo1_off vss vss vdd vdd a_lo1_on sky130_fd_sc_hd__inv_1
-xdb_a_lo2 a_lo2 vss vss vdd vdd a_lo2_off sky130_fd_sc_hd__inv_1
+xdb_a_lo2 a_lo2_on a_dac_hold a_lo2 vss vss vdd vdd a_lo2_off sky130_fd_sc_hd__a21oi_1
 xd_a_lo2 a_lo2_off vss vss vdd vdd a_lo2_on sky130_fd_sc_hd__inv_1
-xdb_a_lo3 a_lo3 vss vss vdd vdd a_lo3_off sky130_fd_sc_hd__inv_1
+xdb_a_lo3 a_lo3_on a_dac_hold a_lo3 vss vss vdd vdd a_lo3_off sky130_fd_sc_hd__a21oi_1
 xd_a_lo3 a_lo3_off vss vss vdd vdd a_lo3_on sky130_fd_sc_hd__inv_1
-xdb_a_lo4 a_lo4 vss vss vdd vdd a_lo4_off sky130_fd_sc_hd__inv_1
+xdb_a_lo4 a_lo4_on a_dac_hold a_lo4 vss vss vdd vdd a_lo4_off sky130_fd_sc_hd__a21oi_1
 xd_a_lo4 a_lo4_off vss vss vdd vdd a_lo4_on sky130_fd_sc_hd__inv_1
-xdb_a_lo5 a_lo5 vss vss vdd vdd a_lo5_off sky130_fd_sc_hd__inv_1
+xdb_a_lo5 a_lo5_on a_dac_hold a_lo5 vss vss vdd vdd a_lo5_off sky130_fd_sc_hd__a21oi_1
 xd_a_lo5 a_lo5_off vss vss vdd vdd a_lo5_on sky130_fd_sc_hd__inv_1
-xdb_a_lo6 a_lo6 vss vss vdd vdd a_lo6_off sky130_fd_sc_hd__inv_1
+xdb_a_lo6 a_lo6_on a_dac_hold a_lo6 vss vss vdd vdd a_lo6_off sky130_fd_sc_hd__a21oi_1
 xd_a_lo6 a_lo6_off vss vss vdd vdd a_lo6_on sky130_fd_sc_hd__inv_1
 xdb_b_top b_top vss vss vdd vdd b_top_off sky130_fd_sc_hd__inv_1
 xd_b_top b_top_off vss vss vdd vdd b_top_on sky130_fd_sc_hd__inv_1
@@ -237,33 +239,33 @@ xdb_b_park b_park vss vss vdd vdd b_park_off sky130_fd_sc_hd__inv_2
 xd_b_park b_park_off vss vss vdd vdd b_park_on sky130_fd_sc_hd__inv_1
 xdb_b_xv b_xv vss vss vdd vdd b_xv_off sky130_fd_sc_hd__inv_1
 xd_b_xv b_xv_off vss vss vdd vdd b_xv_on sky130_fd_sc_hd__inv_1
-xdb_b_hi0 b_hi0 vss vss vdd vdd b_hi0_off sky130_fd_sc_hd__inv_1
+xdb_b_hi0 b_hi0_on b_dac_hold b_hi0 vss vss vdd vdd b_hi0_off sky130_fd_sc_hd__a21oi_1
 xd_b_hi0 b_hi0_off vss vss vdd vdd b_hi0_on sky130_fd_sc_hd__inv_1
-xdb_b_hi1 b_hi1 vss vss vdd vdd b_hi1_off sky130_fd_sc_hd__inv_1
+xdb_b_hi1 b_hi1_on b_dac_hold b_hi1 vss vss vdd vdd b_hi1_off sky130_fd_sc_hd__a21oi_1
 xd_b_hi1 b_hi1_off vss vss vdd vdd b_hi1_on sky130_fd_sc_hd__inv_1
-xdb_b_hi2 b_hi2 vss vss vdd vdd b_hi2_off sky130_fd_sc_hd__inv_1
+xdb_b_hi2 b_hi2_on b_dac_hold b_hi2 vss vss vdd vdd b_hi2_off sky130_fd_sc_hd__a21oi_1
 xd_b_hi2 b_hi2_off vss vss vdd vdd b_hi2_on sky130_fd_sc_hd__inv_1
-xdb_b_hi3 b_hi3 vss vss vdd vdd b_hi3_off sky130_fd_sc_hd__inv_1
+xdb_b_hi3 b_hi3_on b_dac_hold b_hi3 vss vss vdd vdd b_hi3_off sky130_fd_sc_hd__a21oi_1
 xd_b_hi3 b_hi3_off vss vss vdd vdd b_hi3_on sky130_fd_sc_hd__inv_1
-xdb_b_hi4 b_hi4 vss vss vdd vdd b_hi4_off sky130_fd_sc_hd__inv_1
+xdb_b_hi4 b_hi4_on b_dac_hold b_hi4 vss vss vdd vdd b_hi4_off sky130_fd_sc_hd__a21oi_1
 xd_b_hi4 b_hi4_off vss vss vdd vdd b_hi4_on sky130_fd_sc_hd__inv_1
-xdb_b_hi5 b_hi5 vss vss vdd vdd b_hi5_off sky130_fd_sc_hd__inv_1
+xdb_b_hi5 b_hi5_on b_dac_hold b_hi5 vss vss vdd vdd b_hi5_off sky130_fd_sc_hd__a21oi_1
 xd_b_hi5 b_hi5_off vss vss vdd vdd b_hi5_on sky130_fd_sc_hd__inv_1
-xdb_b_hi6 b_hi6 vss vss vdd vdd b_hi6_off sky130_fd_sc_hd__inv_1
+xdb_b_hi6 b_hi6_on b_dac_hold b_hi6 vss vss vdd vdd b_hi6_off sky130_fd_sc_hd__a21oi_1
 xd_b_hi6 b_hi6_off vss vss vdd vdd b_hi6_on sky130_fd_sc_hd__inv_1
-xdb_b_lo0 b_lo0 vss vss vdd vdd b_lo0_off sky130_fd_sc_hd__inv_1
+xdb_b_lo0 b_lo0_on b_dac_hold b_lo0 vss vss vdd vdd b_lo0_off sky130_fd_sc_hd__a21oi_1
 xd_b_lo0 b_lo0_off vss vss vdd vdd b_lo0_on sky130_fd_sc_hd__inv_1
-xdb_b_lo1 b_lo1 vss vss vdd vdd b_lo1_off sky130_fd_sc_hd__inv_1
+xdb_b_lo1 b_lo1_on b_dac_hold b_lo1 vss vss vdd vdd b_lo1_off sky130_fd_sc_hd__a21oi_1
 xd_b_lo1 b_lo1_off vss vss vdd vdd b_lo1_on sky130_fd_sc_hd__inv_1
-xdb_b_lo2 b_lo2 vss vss vdd vdd b_lo2_off sky130_fd_sc_hd__inv_1
+xdb_b_lo2 b_lo2_on b_dac_hold b_lo2 vss vss vdd vdd b_lo2_off sky130_fd_sc_hd__a21oi_1
 xd_b_lo2 b_lo2_off vss vss vdd vdd b_lo2_on sky130_fd_sc_hd__inv_1
-xdb_b_lo3 b_lo3 vss vss vdd vdd b_lo3_off sky130_fd_sc_hd__inv_1
+xdb_b_lo3 b_lo3_on b_dac_hold b_lo3 vss vss vdd vdd b_lo3_off sky130_fd_sc_hd__a21oi_1
 xd_b_lo3 b_lo3_off vss vss vdd vdd b_lo3_on sky130_fd_sc_hd__inv_1
-xdb_b_lo4 b_lo4 vss vss vdd vdd b_lo4_off sky130_fd_sc_hd__inv_1
+xdb_b_lo4 b_lo4_on b_dac_hold b_lo4 vss vss vdd vdd b_lo4_off sky130_fd_sc_hd__a21oi_1
 xd_b_lo4 b_lo4_off vss vss vdd vdd b_lo4_on sky130_fd_sc_hd__inv_1
-xdb_b_lo5 b_lo5 vss vss vdd vdd b_lo5_off sky130_fd_sc_hd__inv_1
+xdb_b_lo5 b_lo5_on b_dac_hold b_lo5 vss vss vdd vdd b_lo5_off sky130_fd_sc_hd__a21oi_1
 xd_b_lo5 b_lo5_off vss vss vdd vdd b_lo5_on sky130_fd_sc_hd__inv_1
-xdb_b_lo6 b_lo6 vss vss vdd vdd b_lo6_off sky130_fd_sc_hd__inv_1
+xdb_b_lo6 b_lo6_on b_dac_hold b_lo6 vss vss vdd vdd b_lo6_off sky130_fd_sc_hd__a21oi_1
 xd_b_lo6 b_lo6_off vss vss vdd vdd b_lo6_on sky130_fd_sc_hd__inv_1
 xdb_amp_rst amp_rst vss vss vdd vdd amp_rst_off sky130_fd_sc_hd__inv_1
 xd_amp_rst amp_rst_off vss vss vdd vdd amp_rst_on sky130_fd_sc_hd__inv_1
@@ -295,6 +297,14 @@ xdly1_b_out b_out vss vss vdd vdd b_out_delay1 sky130_fd_sc_hd__dlygate4sd3_1
 xdly2_b_out b_out_delay1 vss vss vdd vdd b_out_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 xdb_b_out b_out b_out_delay2 vss vss vdd vdd b_out_off sky130_fd_sc_hd__nor2_4
 xd_b_out b_out_off vss vss vdd vdd b_out_on sky130_fd_sc_hd__inv_2
+
+* dac hold
+* the dac switches of an array that leaves the amplifier must also open after its summing-node switches.
+* their channel charge depends on the dac level, and at the fast corner it reached the floating amplifier
+* inputs and was carried into the next residue, about 9 mv a level, so each bit stays on until the
+* delayed amplify control falls
+xbuf_a_dac a_fb_delay2 vss vss vdd vdd a_dac_hold sky130_fd_sc_hd__buf_2 $ 14 gates, fb delay chain unloaded
+xbuf_b_dac b_fb_delay2 vss vss vdd vdd b_dac_hold sky130_fd_sc_hd__buf_2 $ 14 gates, fb delay chain unloaded
 
 * wire estimates
 cw_a_vin_on a_vin_on vss 30f
@@ -399,4 +409,6 @@ cw_a_fb_on a_fb_on vss 20f
 cw_a_fb_off a_fb_off vss 20f
 cw_b_fb_on b_fb_on vss 20f
 cw_b_fb_off b_fb_off vss 20f
+cw_a_dac_hold a_dac_hold vss 30f
+cw_b_dac_hold b_dac_hold vss 30f
 .ends biera_mdac
