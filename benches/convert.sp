@@ -74,8 +74,6 @@ xlogic clk rst_n cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
 + b_top b_amp b_cfr b_out b_park b_xv
 + b_hi0 b_hi1 b_hi2 b_hi3 b_hi4 b_hi5 b_hi6 b_lo0 b_lo1 b_lo2 b_lo3 b_lo4 b_lo5 b_lo6
 + amp_rst out_short cm_share cm_charge mux_in mux_out c_gate c_sig c_tap strobe
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code_valid
-+ est0 est1 est2 est3 est4 est5 est6 est7 est8 est9 est10 est11 est12 est13 est14 est15
 + vdd 0 biera_logic
 
 * comparator latches start low rather than at their mid-rail balance point
