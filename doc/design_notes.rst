@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Design failures met while the first circuit was built, each with its cause and its fix. Figures are
+Design failures met while the circuit was built and drawn, each with its cause and its fix. Figures are
 from schematic runs of ``signoff sim`` at the corner named.
 
 Residue amplifier and bias
@@ -33,9 +33,43 @@ pfet_01v8 unusable as the input pair
    Its threshold of about 1.0 V at long channel leaves no tail headroom at 0.40 V input common mode
    and 1.62 V. The pair is pfet_01v8_lvt of 200 µm² a device, above the 100 µm² the offset budget needs.
 
+Self-cascode bottoms near triode
+   In a self-cascoded NMOS leg the bottom device has Vds equal to its own Vgs less the Vgs of the lvt
+   top device, so its margin is about the difference of the two thresholds, which is near zero at the
+   fast corner and hot. Several legs sat 1 to 44 mV above Vdsat, and the input pair 9 mV. Plain long
+   mirrors replace the stacks, every PMOS mirror is lvt, and the cascode gate comes from a half unit
+   into res_high_po at 0.11 to 0.16 V. Every amplifier device now keeps at least 116 mV of margin at
+   the three corners and six crossings, with ±0.4 V of differential output.
+
+Output common mode follows the input common mode
+   With the CMFB steering device on the tail, the CMFB gate had to follow the tail, so the output
+   common mode moved with the summing node, which rises 8 to 17 mV between the refresh gap and the
+   amplify phase. Larger sense capacitors alone left +17 and +20 mV at the slow and fast corners. A
+   separate common-mode amplifier now compares the CMFB gate with vref and trims the first-stage load.
+
+Error amplifier into the tail
+   Fed into the tail, the common-mode amplifier had to balance the tail current against twice the
+   load, a small difference of PMOS and NMOS mirror currents, which spread the DC output common mode
+   over ±8 to 13 mV across corners. The whole load current now comes from PMOS units, and the output
+   common mode sits at 0.799 to 0.805 V.
+
+Common-mode phase margin of 22 to 26°
+   A 4:1 mirror from the common-mode amplifier into the whole load put a pole of about 1.5 pF at its
+   mirror node. The load is now a fixed part from a PMOS unit plus a 1:1 trim.
+
 False operating point in the stability bench
    The bench's DC source for the CMFB node could drive it above vdd and turn on the PMOS of an open
    CMFB switch. The source is now clamped inside the rails.
+
+DAC switches released with the summing node
+   When an array left the amplifier, its DAC switches opened on the same edge as its summing-node
+   switches and, at the reference levels, turned off first. Their channel charge, about 2.5 mV a DAC
+   level on the amplifier inputs, was trapped there until the next array joined and entered the next
+   residue about 3.3 times larger, so the ±0.95 V inputs landed one code inside their ideal codes at
+   the typical and fast corners (1.40 LSB of DC error at fast). The first driver stage of every DAC
+   bit is now an and-or-invert cell that keeps the bit on until the delayed amplify control of its
+   array falls. A shortened convert run at the fast corner then gave codes 25 and 999 and residue
+   errors below 1 mV.
 
 Sub-ADC
 -------
@@ -66,11 +100,17 @@ d_cosim output ports wider than 32 bits
    into three ports of 26 bits.
 
 First conversion after reset is wrong
-   At zero input the first conversion after reset gave codes 452 and 571 in two runs, the second gave
-   512. The settle bench shows the SC-CMFB converging from power-up by about half its error each
-   refresh, and its refresh capacitors are charged only in the amplify windows, which makes the
-   first conversion the likely victim. The sequencer no longer flags the first code after reset as
-   valid, and the convert bench runs that conversion as a warm-up.
+   At zero input the first conversion after reset gave codes 452 and 571 in two runs, and the second
+   gave 512. A run of the first three conversions at zero input (typical corner, schematic, outside
+   CI) with the sequencer's fast refresh taken out shows the cause. Reset leaves the CMFB gate at
+   600 mV, far above its working level of about 364 mV, so both outputs sit at 5 mV through the whole
+   first track, and the refresh capacitors, charged only in the amplify windows, pull the gate down
+   only during the first conversion. That conversion gave code 570, and the output common mode was
+   still 470 mV during the second track. With the refresh every four cycles during the first track,
+   as the sequencer now does, the output common mode reaches 832 mV by the first sampling instant,
+   within 2 mV of later conversions at the same cycle, and the first code at zero input is 512. The
+   first code after reset is still flagged invalid, because the run covers one corner and one input,
+   and the convert bench runs that conversion as a warm-up.
 
 Drawn capacitor array
 ---------------------
@@ -106,34 +146,121 @@ Drawn ratio at 5.6999 with the wiring alone
    is widened by 0.2 µm under the summing strap, which adds about 0.16 fF to every Cf alike and brings
    the extracted ratios to 5.691 to 5.696 at the three corners.
 
+Drawn amplifier
+---------------
+
+Finger widths of the mirrors
+   The layout first drew xp0 with 8 µm fingers where its mirror unit had 4 µm, and the mirror error
+   moved the extracted output common mode by 28 mV. Schematic and layout now share 8 µm fingers for
+   every PMOS mirror.
+
+Dummy switch wiring
+   The CMFB switches' dummies, drawn like ordinary devices, had their source and drain risers beside
+   the clock riser and coupled 1.4 fF onto the held plates, more than the dummies' own channel charge.
+   One riser now runs further out, which leaves about 0.5 fF, and the dummies are drawn below half the
+   switch width to offset the rest.
+
+Port labels off the metal
+   Labels placed half off a trunk were moved by Magic onto bare substrate, which broke LVS. They now
+   sit inside the trunk metal.
+
+MIM bounding box
+   Magic's bounding box of a MIM capacitor is smaller than its plate, so a via 3 placed 1.2 µm from
+   the plate broke capm.11 (1.34 µm). The via moved further out.
+
+Short gate contacts
+   Unused gate contacts of short devices fell below the metal 1 minimum area and are widened.
+
+Open-loop gain deck at the slow corner
+   With 1 ns edges the transient of the open-loop gain deck stopped on a time step at the slow corner,
+   at the tolerance the deck needs. Edges of 5 ns run.
+
+Benches
+-------
+
+Device bypass in switched-capacitor benches
+   ngspice's device bypass, which skips the model evaluation of a device whose terminals barely
+   moved, cut the convert bench's run time by about a seventh with the same codes on a short run, but
+   moved array A's residue gain in the gain bench from 5.6991 to 5.7472 and its offset by 1.3 mV.
+   Neither bench uses it.
+
+Sub-ADC load on the gain bench
+   Loading the gain bench with the real sub-ADC in place of 0.3 pF ideal capacitors raised the cost of
+   a point by about 75 %, because the seven comparators and their drivers are evaluated at every
+   step. The sine clock of the convert bench brought the growth to about 53 %. A relaxed XSPICE
+   truncation tolerance was faster again but moved array B's gain by 0.023 %, and is not used.
+
+Clock corners in the converter runs
+   A trapezoidal clock puts four breakpoints in every 50 ns cycle, and ngspice restarts its step at a
+   tenth of the last one after each, so the quiet cycles of a conversion cost about 27 points each.
+   A sine clock has no corners, but the sequencer then saw its edge only at the first time point past
+   the threshold, up to one step late (5 to 10 ns of spread at 5 and 20 ns maximum steps). One
+   breakpoint 0.1 ns after each rising crossing fixes the edge and costs about three points a cycle.
+
 Corner crossings
 ----------------
 
-Each block's short bench was run once outside CI at the crossings of process and supply that the
-specification's ranges allow, on the schematic, with ``signoff sim ... --at vdd=1.62,1.98``. Every
-figure held its row, so no case was added as a row.
+Each block's short bench was run once outside CI, on the schematic at nominal mismatch, at the six
+crossings that the specification's ranges allow, with ``make crossings`` (``records/crossings.toml``).
+Every figure held its row, so no case was added as a row. The settle, stability and gain figures come
+from the amplifier one revision before the drawn one, whose finger widths and CMFB dummies changed
+during layout. Startup and thresholds do not depend on the amplifier. The crossings were not run again
+on the drawn amplifier.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Fast process, 1.62 V, 85 °C
-     - Slow process, 1.98 V, 0 °C
-   * - stability (differential, common-mode phase margin)
-     - 75.6°, 65.8°
-     - 74.5°, 67.5°
-   * - settle
-     - 170 ns
-     - not run
-   * - startup
-     - 1.33 µs
+     - ss, 1.98 V, 0 °C, R and C high
+     - ff, 1.62 V, 85 °C, R and C low
+     - tt, 1.8 V, 27 °C, R and C high
+     - tt, 1.8 V, 27 °C, R and C low
+     - ss, 1.62 V, 0 °C, R and C low
+     - ff, 1.98 V, 85 °C, R and C high
+   * - settle (at most 400 ns)
+     - 192.4 ns
+     - 132.6 ns
+     - 208.6 ns
+     - 111.6 ns
+     - 113.9 ns
+     - 195.9 ns
+   * - phase margin, differential and common mode (at least 60° and 45°)
+     - 73.8°, 67.1°
+     - 73.0°, 65.8°
+     - 73.6°, 67.5°
+     - 73.0°, 64.7°
+     - 72.9°, 64.8°
+     - 73.3°, 67.7°
+   * - startup (at most 10 µs)
      - 1.23 µs
-   * - gain (worse of arrays A and B)
+     - 1.33 µs
+     - 1.29 µs
+     - 1.27 µs
+     - 1.37 µs
+     - 1.21 µs
+   * - residue gain, worse of arrays A and B (5.6715 to 5.7285)
+     - 5.6971
+     - 5.6930
      - 5.6960
-     - 5.6998
-   * - thresholds (nominal)
+     - 5.6954
+     - 5.6943
+     - 5.6957
+   * - output offset (±30 mV)
+     - −0.008 mV
+     - −0.044 mV
+     - −0.039 mV
+     - −0.047 mV
+     - −0.038 mV
+     - −0.028 mV
+   * - threshold error (at most 30 mV)
+     - 3.5 mV
      - 2.5 mV
      - 3.5 mV
+     - 3.5 mV
+     - 3.5 mV
+     - 3.5 mV
 
-The crossing of passives against transistors (typical transistors with high or low resistors and
-capacitors) was not run.
+The settle bench's output common-mode error was −15.3 to +3.5 mV at five crossings and −74.9 mV at
+the fast process with 1.98 V and high resistors and capacitors, on that earlier amplifier. No row holds
+that figure in the settle bench, and the converter's own row (``output_common_mode``) is judged only at
+the three corners.

@@ -57,8 +57,7 @@ is listed in ``signoff/pending``.
      - serious
      - Phase margin of at least 70°, crossover of at least 4.5 MHz with β ≈ 0.12, load recounted at
        2.0 pF a side.
-     - Settle and stability benches at every corner, slow included. The extracted settle run is not
-       yet covered.
+     - Settle and stability benches at every corner, slow included, on the extracted core.
    * - R6
      - CI time was counted at 30 minutes, where six converter runs and the fault batch take 45 to 80
        minutes on 8 cores.
@@ -114,9 +113,10 @@ is listed in ``signoff/pending``.
      - No row checks the capacitor ratio of the drawn array. 4 fF of wiring on the summing node makes
        the ratio 5.59, 2 % low, while DRC, LVS and the extracted settle row pass.
      - serious
-     - The drawn core's own row will be the extracted Cs/Cf of all four half-arrays, at most 5.70 and
-       within the gain budget, with the seven segment weights checked in the same run.
-     - Not yet covered: the layout is not built (``signoff/pending``).
+     - The drawn core's own rows hold the extracted Cs/Cf of all four half-arrays between 5.6886 and
+       5.70 and the seven segment capacitances within 0.25 % of their mean.
+     - ``signoff/biera_core.toml`` rows ``caparray_ratio_max``, ``caparray_ratio_min`` and
+       ``caparray_segment_spread`` at every corner, and the layout fault ``caparray_trim_wide``.
    * - S3
      - The gain row can pass with array B outside 0.5 %, because one figure covered two arrays and only
        A samples the input.
@@ -124,3 +124,84 @@ is listed in ``signoff/pending``.
      - The gain bench measures A's slope (output at s2 against the input) and B's slope (output at s3
        against the output at s2) in each sample, and prints the one farther from 5.70.
      - Gain bench, slow corner, 30 samples.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read block by block and its settle and stability networks were re-run at the
+slow and fast corners. Every block did its job. These findings carried repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The convert bench took about 47 minutes of CPU a corner, and CI timed out on gain samples and
+       converter runs.
+     - serious
+     - Every bench has a time-out of at least 2.5 times its idle run time. The convert bench clocks the
+       sequencer from a sine with one breakpoint a cycle, takes steps of up to 20 ns and uses device
+       bypass (see the README for the run times and the three attempts).
+     - The timed runs in the README. The same 17 codes and estimates came out of the old and new
+       clocking at the typical corner, outside CI, on the schematic.
+   * - A2
+     - The gain bench loaded the amplifier with 0.3 pF ideal capacitors where the sub-ADC presents
+       about 0.66 pF a side and injects charge at the sampling edges.
+     - minor
+     - The gain bench instantiates the analog top, so the outputs see the multiplexer, the bus and the
+       seven comparators with their switches, driven by the sequencer, and the ladder is fed from its
+       own references through 50 Ω.
+     - Gain bench, slow corner, 30 samples. At nominal mismatch on the schematic, outside CI, array B's
+       gain moved from 5.6998 to 5.6970 at the slow corner and from 5.6995 to 5.6969 at typical, and the
+       output offset at the slow corner from −0.025 to −0.055 mV.
+   * - A3
+     - The input pair kept only 10 mV of Vsd above Vdsat at the fast corner.
+     - minor
+     - Plain long NMOS mirrors replace the self-cascoded legs, every PMOS mirror is lvt, and the cascode
+       gate comes from a half unit into res_high_po at 0.11 to 0.16 V. In operating-point runs on the
+       schematic, every amplifier device keeps at least 116 mV of Vsd above Vdsat at the three corners
+       and six crossings with ±0.4 V of differential output, the input pair at least 117 mV.
+     - The core row ``ota_gain``: open-loop DC gain of the drawn amplifier at 0.4 V of differential
+       output, lower polarity, at least 80 dB at every corner, extracted.
+   * - A4
+     - The output common mode sat 29 mV above vcm at the end of the amplify phase in the settle bench at
+       the slow corner, and about 50 to 100 mV above it in the converter at the typical corner.
+     - minor
+     - A common-mode amplifier of its own compares the CMFB gate with vref and trims the first-stage
+       load, so the input common mode no longer reaches the output through the tail. Sense and refresh
+       capacitors are 0.2 pF, and dummy switches cancel the channel charge on the held plates. The
+       settle bench on the extracted core prints −9.1, −5.6 and −3.1 mV at the typical, slow and fast
+       corners.
+     - The convert bench prints ``out_cm_error_mv``, the worst output common mode less vcm where the
+       sub-ADC samples the residues, and the project row ``output_common_mode`` holds it within
+       ±10 mV at every corner, the range that the thresholds row at output common mode covers.
+   * - A5
+     - The first conversion after reset gave codes 452 and 571 at zero input, with the cause recorded
+       only as likely.
+     - minor
+     - The run in ``doc/design_notes.rst`` (First conversion after reset is wrong) shows the cause: reset
+       leaves the CMFB gate 240 mV high, and without the fast refresh of the first track the first code
+       is 570. With it the first code is 512. The first code is still flagged invalid.
+     - ``tests/test_ctrl.py`` checks the fast refresh and the invalid first code.
+   * - A6
+     - 1 fF of coupling onto a cf net lowers the gain 0.5 %, and the drawn ratio had no margin under
+       5.70.
+     - serious
+     - The drawn array keeps each summing node over its own half-array, shields the cf leads, and adds
+       a drawn coupling of about 0.16 fF to every Cf, which puts the extracted ratios at 5.691 to 5.696.
+     - The core rows ``caparray_ratio_max``, ``caparray_ratio_min`` and ``caparray_segment_spread`` on
+       the extracted array at every corner, and the layout fault ``caparray_trim_wide``.
+   * - A7
+     - At the fast corner the ±0.95 V inputs landed one code inside their typical codes, 1.40 LSB of DC
+       error with no mismatch.
+     - minor
+     - The cause was charge from the DAC switches of the array leaving the amplifier, trapped on the
+       floating amplifier inputs (``doc/design_notes.rst``, DAC switches released with the summing
+       node). Each DAC bit now stays on until the delayed amplify control falls. A shortened convert run
+       at the fast corner, schematic, gave codes 25 and 999 for ±0.95 V and residue errors below 1 mV.
+     - A7_COVER
