@@ -36,7 +36,9 @@ is listed in ``signoff/pending``.
        capacitor moves to the ladder tap, and the latch sees the difference at a fixed common mode.
      - Thresholds bench at the slow corner, 30 samples, and the project rows at input common mode
        0.75 and 0.85 V and amplifier-output common mode 0.79 and 0.81 V, slow corner, nominal only (no
-       mismatch draws, to keep CI short). The convert run at 0.85 V input common mode is not yet covered.
+       mismatch draws, to keep CI short). ``make review`` converts at input common mode 0.75 and 0.85 V:
+       0.87 LSB of DC error at both, offset 0, typical corner, with device bypass in the deck and the
+       amplifier one revision before the drawn one. A rerun without bypass was started and not finished.
    * - R3
      - Ladder current through the shared 50 Ω reference pins shrank the DAC span by 0.31 %, and the DC
        budget counted one conversion where the row subtracts two.
@@ -75,8 +77,14 @@ is listed in ``signoff/pending``.
        changes channel on that edge gave the wrong channel's decision.
      - minor
      - The comparators sample on the arrays' edge (s1 = 50).
-     - ``tests/test_ctrl.py`` schedule check. The convert case with the input stepped 1 ns after the
-       sampling edge is not yet covered.
+     - ``tests/test_ctrl.py`` schedule check. ``make review`` steps every input 1 ns after the clock
+       edge that samples it (typical corner, with device bypass in the deck): 67.4 LSB of DC error, a
+       failure. A run of three conversions shows why. The sequencer's outputs start to move about 1.1 ns
+       after the clock crosses its threshold and the top-plate and comparator-gate switches open about
+       0.7 ns later, so a step 1 ns after the clock edge is partly sampled. Arrays and comparators still
+       open on the same edge, which is the fix the finding asked for. The input must therefore hold until
+       the switches have opened, about 2 ns after the sampling edge, which the README states. The case
+       with the step 3 ns after the edge was started and not finished, so no margin beyond that is shown.
    * - R9
      - The tracking array joined the output with its bottom plates at the last DAC levels, a kick of up
        to 0.63 V and 164 ns of slewing.
@@ -147,8 +155,11 @@ slow and fast corners. Every block did its job. These findings carried repairs.
      - Every bench has a time-out of at least 2.5 times its idle run time. The convert bench clocks the
        sequencer from a sine with one breakpoint a cycle, takes steps of up to 20 ns and uses device
        bypass (see the README for the run times and the three attempts).
-     - The timed runs in the README. The same 17 codes and estimates came out of the old and new
-       clocking at the typical corner, outside CI, on the schematic.
+     - The timed runs in the README. At the typical corner, outside CI, on the schematic, the 5 ns step
+       with the trapezoidal clock and the 20 ns step with the sine clock gave the same 17 codes and
+       estimates. The 1 ns step with the trapezoidal clock, stopped after 13 conversions, gave the same
+       codes there and the same estimates but for the zero input (−7 against +7, code 512 in both). The
+       target of 20 minutes on one thread was missed (see the README).
    * - A2
      - The gain bench loaded the amplifier with 0.3 pF ideal capacitors where the sub-ADC presents
        about 0.66 pF a side and injects charge at the sampling edges.
@@ -204,4 +215,9 @@ slow and fast corners. Every block did its job. These findings carried repairs.
        floating amplifier inputs (``doc/design_notes.rst``, DAC switches released with the summing
        node). Each DAC bit now stays on until the delayed amplify control falls. A shortened convert run
        at the fast corner, schematic, gave codes 25 and 999 for ±0.95 V and residue errors below 1 mV.
-     - A7_COVER
+     - Convert bench at every corner in CI: 0.60 LSB at the fast corner, as at typical and slow. The
+       fast-corner mismatch run of ``make review`` finished 7 of its 10 samples before it was stopped,
+       with ngspice's device bypass still in the convert deck and the amplifier one revision before the
+       drawn one. It gave 0.87 to 2.16 LSB, and one sample (2.16 LSB, zero code 511) missed 2 LSB. Device
+       bypass was later found to move the gain bench's residue gain by 0.8 %, so these figures are
+       indicative only, and the run without bypass is still to be made.

@@ -33,9 +33,9 @@ once after the last. A conversion takes 100 cycles of the 20 MHz clock.
 
 | Cell | File | Contents |
 |---|---|---|
-| biera_ota | spice/biera_ota.spice | two-stage fully differential Miller amplifier, cascoded PMOS input pair, switched-capacitor CMFB |
+| biera_ota | spice/biera_ota.spice, layout/biera_ota.tcl | two-stage fully differential Miller amplifier, cascoded PMOS input pair, switched-capacitor CMFB with its own common-mode amplifier; drawn |
 | biera_bias | spice/biera_bias.spice | constant-gm bias on res_high_po with start-up |
-| biera_caparray | spice/biera_caparray.spice | 4 × 67 cap_mim_m3_1 units of 3 × 3 µm, each its own instance, with dummies |
+| biera_caparray | spice/biera_caparray.spice, layout/biera_caparray.tcl | 4 × 67 cap_mim_m3_1 units of 3 × 3 µm, each its own instance, common centroid with a ring of dummies; drawn |
 | biera_tgate | spice/biera_tgate.spice | lvt transmission gate |
 | biera_comparator | spice/biera_comparator.spice | StrongARM latch with NAND SR latch and switched-capacitor input |
 | biera_ladder | spice/biera_ladder.spice | res_high_po threshold ladder with decoupled taps |
@@ -44,58 +44,156 @@ once after the last. A conversion takes 100 cycles of the 20 MHz clock.
 | biera_analog | spice/biera_analog.spice | analog top |
 | biera_ctrl | rtl/biera_ctrl.sv | sequencer and code rebuild |
 
+The drawn core is biera_ota and biera_caparray. Each is a Magic Tcl script that places the PDK's device
+generators and draws their wiring; `make layout` writes build/gds/. Every bench that uses a drawn cell
+simulates its extraction.
+
+| Drawn cell | Size | Area |
+|---|---|---|
+| biera_caparray | 169.9 × 93.0 µm | 15,804 µm² |
+| biera_ota | 220.9 × 171.7 µm | 37,919 µm² |
+
+![biera_caparray](doc/img/biera_caparray.png)
+![biera_ota](doc/img/biera_ota.png)
+
+The pictures are made from the built GDS by `scripts/layout_png.py`.
+
+## Ports and timing
+
+| biera_analog port | Direction | Value |
+|---|---|---|
+| vinp, vinn | in | input, 0.80 V ± 50 mV common mode, ±1 V differential |
+| vrefp, vrefn | in | DAC references, 1.2453125 V and 0.3546875 V |
+| vladp, vladn | in | ladder references at the same voltages |
+| vcm | in | 0.80 V |
+| vcmi | in | 0.40 V, amplifier input common mode |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| phase controls | in | from biera_ctrl |
+| cmp[6:0] | out | comparator decisions |
+
+| biera_ctrl port | Direction | Meaning |
+|---|---|---|
+| clk | in | 20 MHz clock, rising edge active |
+| rst_n | in | asynchronous reset, active low |
+| cmp[6:0] | in | comparator decisions |
+| phase controls | out | switch groups of the arrays, the amplifier, the multiplexer and the comparators |
+| code[9:0] | out | output code, 512 at zero input |
+| code_valid | out | high for one cycle when code holds a new conversion |
+| estimate[15:0] | out | V̂ before rounding, 2^−14 V a step |
+
+| Event | Clock edge |
+|---|---|
+| conversion n starts tracking | 100·n after the first rising edge that follows the release of rst_n |
+| sampling instant | 100·n + 50 |
+| code and code_valid of conversion n | 100·(n + 1), latency 50 cycles |
+| first code_valid after reset | edge 200, for conversion 1; conversion 0 is a warm-up for the CMFB and is never flagged valid |
+
+The input must hold its value until the sampling switches have opened, about 2 ns after the sampling
+clock edge. An input stepped 1 ns after that edge is partly sampled (see R8 in `doc/design_review.rst`).
+
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a clean clone, which runs
-`signoff run signoff/biera.toml`. All are schematic figures with estimated wire loads, because no block
-is drawn yet and nothing is extracted.
+Every figure below comes from one whole run of `.ci/run` in a clean clone of commit 3647a53, which ran
+`signoff run` on signoff/biera_core.toml (SIGNOFF PASS) and on signoff/biera.toml (SIGNOFF OPEN, every
+open item on the pending list). Benches that use biera_ota or biera_caparray simulate their
+extraction (C only); every other block is simulated from its schematic with estimated wire loads.
 Corners: typical tt 1.8 V 27 °C; slow ss 1.62 V 0 °C with high resistors and capacitors; fast ff
 1.98 V 85 °C with low resistors and capacitors. Rows with samples take the worst of 30 fixed-seed
 mismatch draws.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Settling to 0.05 % of a 1 V step | ≤ 400 ns (extracted) | 155 ns | 214 ns | 120 ns | met on the schematic; extracted run waits for the layout |
-| Differential phase margin | ≥ 60° | 74.2° | 74.3° | 75.5° | met |
-| Common-mode phase margin | ≥ 45° | 67.1° | 68.3° | 65.5° | met |
-| Bias start-up | ≤ 10 µs | 1.29 µs | 1.41 µs | 1.18 µs | met |
-| Residue gain, worse of arrays A and B | 5.70 ± 0.5 % | | 5.6949 (−0.09 %), 30 samples | | met, and the 0.25 % stretch row too |
-| Residue amplifier output offset (project row) | ±30 mV | | −19.3 mV worst, 30 samples | | met |
-| Sub-ADC threshold error | ≤ 30 mV | | 9.5 mV, 30 samples | | met |
-| Threshold error at input common mode 0.75 and 0.85 V (project row) | ≤ 30 mV | | 3.5 mV, nominal | | met |
-| Threshold error at amplifier output common mode 0.80 ± 0.01 V (project row) | ≤ 30 mV | | 3.5 mV, nominal | | met |
-| DC error of 16 inputs over ±0.95 V after the zero code | ≤ 2 LSB | 0.84 LSB | 0.69 LSB | 1.40 LSB | met |
-| Offset, code at zero input less 512 | reported | 0 LSB | 0 LSB | 0 LSB | reported |
-| Power, supply and references | ≤ 500 µW at typical | 267 µW | (200 µW) | (398 µW) | met |
-| Model ENOB, model agreement | ≥ 9.0 bits, ≤ 1 LSB | | | | open: the model is not built |
-| Logic bench, reset test, routed slack and violations | 0, 0, ≥ 0 ns, 0 | | | | open: not built |
+| Row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Settling to 0.05 % of a 1 V step | ≤ 400 ns | 237.7 ns | 312.7 ns | 180.3 ns | extracted core | met |
+| Differential phase margin | ≥ 60° | 70.9° | 71.3° | 70.4° | extracted core | met |
+| Common-mode phase margin | ≥ 45° | 63.7° | 65.5° | 62.4° | extracted core | met |
+| Bias start-up | ≤ 10 µs | 1.27 µs | 1.41 µs | 1.19 µs | bias schematic, extracted amplifier | met |
+| Residue gain, worse of arrays A and B, 30 samples | 5.70 ± 0.5 % | | 5.6870 (−0.23 %) | | extracted core, real sub-ADC load | met, and the 0.25 % stretch row too |
+| Residue amplifier output offset, 30 samples (project row) | ±30 mV | | −21.1 mV worst | | extracted core | met |
+| Sub-ADC threshold error, 30 samples | ≤ 30 mV | | 9.5 mV | | schematic | met |
+| Threshold error at input common mode 0.75 and 0.85 V (project row) | ≤ 30 mV | | 3.5 mV, nominal | | schematic | met |
+| Threshold error at output common mode 0.80 ± 0.01 V (project row) | ≤ 30 mV | | 3.5 mV, nominal | | schematic | met |
+| DC error of 16 inputs over ±0.95 V after the zero code | ≤ 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | extracted core | met |
+| Offset, code at zero input less 512 | reported | 0 LSB | 0 LSB | 0 LSB | extracted core | reported |
+| Output common mode less vcm at the sub-ADC's sampling instants (project row) | ±10 mV | 1.4 mV | 4.5 mV | −0.7 mV | extracted core | met |
+| Power, supply and references | ≤ 500 µW at typical | 267.5 µW | (198.0 µW) | (400.4 µW) | extracted core | met |
+| Model ENOB, model agreement | ≥ 9.0 bits, ≤ 1 LSB | | | | | open: the model is not built |
+| Logic bench, reset test, routed slack and violations | 0, 0, ≥ 0 ns, 0 | | | | | open: not built |
 
-Power is the supply's plus what each bench reference delivers, averaged over every judged conversion;
-a reference that sinks current is not credited. Power at the slow and fast corners is printed for
-information; the row is set at typical. The logic
-runs under d_cosim and draws nothing in ngspice, so its power is not included. The planted fault (the
-Miller capacitors drawn 4 × 4 µm) fails the differential stability row, as it must. Open items and their
-reasons are listed in `signoff/pending`, which CI prints.
+The drawn core's own rows, from the same run, on the extracted cells:
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Cs/Cf of the four half-arrays, largest | ≤ 5.70 | 5.6953 | 5.6960 | 5.6945 |
+| Cs/Cf of the four half-arrays, smallest | ≥ 5.6886 | 5.6926 | 5.6937 | 5.6913 |
+| DAC segment, largest deviation from its half-array's mean | ≤ 0.25 % | 0.074 % | 0.063 % | 0.087 % |
+| Amplifier open-loop DC gain at 0.4 V differential output | ≥ 80 dB | 84.4 dB | 84.1 dB | 83.5 dB |
+
+DRC (KLayout and Magic) and LVS pass on both cells; extraction finds 3,709 fF of wiring in the array
+and 2,006 fF in the amplifier. Power is the supply's plus what each bench reference delivers, averaged
+over every judged conversion; power at the slow and fast corners is printed for information. The logic
+runs under d_cosim and draws nothing in ngspice, so its power is not included. Two planted faults are
+caught: the Miller capacitors drawn 4 × 4 µm fail the differential stability row, and the array's cf
+trim drawn 0.5 µm wide fails the smallest-ratio row. Open items and their reasons are listed in
+`signoff/pending`, which CI prints.
+
+## Run time
+
+The whole of `.ci/run` on the clean clone took 3,540 s (59 min) of wall time on this 8-core machine.
+For its first 55 minutes four converter runs of `make review`, started earlier at the lowest priority,
+shared the machine and were then stopped. The benches used about 450 core-minutes:
+
+| Bench | Runs | Minutes a run in CI | Core-minutes |
+|---|---|---|---|
+| gain | 30 | 6.6 to 10.3 | 247 |
+| convert | 3 | 36.0 to 37.1 | 110 |
+| thresholds | 34 | 1.6 to 2.4 | 66 |
+| settle | 3 | 6.2 to 6.7 | 19 |
+| stability, startup, and the fault's stability rerun | 9 | 0.5 to 0.7 | 5 |
+| core rows, DRC, LVS and extraction | | | about 3 |
+
+This is well over the 180 core-minutes that would let CI finish within its 120 minutes on a 2-core
+machine, where it would take about 225 minutes. The gain bench is the largest part since it carries
+the real sub-ADC as its load, which raised a sample's cost by about half.
+
+The convert bench was made faster in three recorded attempts at the typical corner on the schematic.
+Attempts 1 and 2 gave the same 17 codes and estimates as each other, and the same codes as the original
+deck over the 13 conversions that its stopped run reached. Attempt 3 ran on a later amplifier and was
+not compared. Each figure is the wall time of one run on one thread, measured while seven to nine other
+simulations shared the machine:
+
+| Deck | Whole run | Timepoints | Newton iterations |
+|---|---|---|---|
+| original: trapezoidal clock with 1 ns edges, 1 ns maximum step | about 52 min, scaled from 16.2 µs of simulated time (586 s) | about 150,000 | about 420,000 |
+| attempt 1: the same with a 5 ns maximum step | 36.7 min | 84,423 | 268,763 |
+| attempt 2: sine clock with one breakpoint a cycle, 20 ns maximum step | 24.4 min | 44,632 | 175,259 |
+| attempt 3: attempt 2 with device bypass | 22.5 min | | |
+
+Attempt 3 was dropped, because device bypass moved the gain bench's residue gain by 0.8 %. The deck
+in use is attempt 2. With the extracted core, the redesigned amplifier and the DAC hold, one typical run
+took 36.0 min inside CI with all eight cores busy.
+The 20-minute target on one thread is not met. The time goes into the transistor models: the converter
+holds about 1,100 MOSFETs whose models carry a body-resistance network, and model evaluation takes about
+three quarters of the CPU time, at about 8 ms a Newton iteration.
 
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13 and the sky130A PDK under `$PDK_ROOT`.
-Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failing item is on the pending list, `signoff/pending`, with its reason.
+ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13, Magic, Netgen, KLayout and the sky130A PDK
+under `$PDK_ROOT`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every failing item is on the pending list, `signoff/pending`, with its reason.
 
 | Command | Does |
 |---|---|
-| `make` | builds the sequencer for d_cosim and converts the 16 DC inputs and zero at the typical corner, printing the codes |
-| `make test` | runs the unit tests, then `signoff run signoff/biera.toml` whole, then prints `signoff/pending` |
+| `make` | builds the sequencer for d_cosim and converts the 16 DC inputs and zero at the typical corner |
+| `make layout` | builds the drawn cells' GDS into build/gds/ |
+| `make test` | the unit tests, then `signoff run` on signoff/biera_core.toml and signoff/biera.toml, then prints `signoff/pending` |
+| `make crossings` | the short benches at the six crossings of process, supply, temperature and passives |
+| `make review` | the converter runs of the design review: input common mode, late input step, fast corner with mismatch |
 | `signoff sim signoff/biera.toml BENCH --corner typical` | one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs its packages, builds from source and runs `make test`. One whole run
-of `.ci/run` in a clean clone on an 8-core machine, with nothing else running, took 2366 s (39 min).
-The three converter runs are the long pole, at about 39 minutes each. The benches with 30 samples add
-about 75 core-minutes.
+CI runs `.ci/run`, which installs its packages, builds from source and runs `make test`.
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the design review, their fixes and the tests that cover them.
+- `doc/design_review.rst`: the findings of the design reviews, their fixes and the tests that cover them.
 - `doc/design_notes.rst`: design failures met during the work, with cause and fix.
