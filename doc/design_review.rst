@@ -37,8 +37,7 @@ is listed in ``signoff/pending``.
      - Thresholds bench at the slow corner, 30 samples, and the project rows at input common mode
        0.75 and 0.85 V and amplifier-output common mode 0.79 and 0.81 V, slow corner, nominal only (no
        mismatch draws, to keep CI short). ``make review`` converts at input common mode 0.75 and 0.85 V:
-       0.87 LSB of DC error at both, offset 0, typical corner, with device bypass in the deck and the
-       amplifier one revision before the drawn one. A rerun without bypass was started and not finished.
+       0.87 LSB of DC error at both, offset 0, typical corner, schematic amplifier, drawn array.
    * - R3
      - Ladder current through the shared 50 Ω reference pins shrank the DAC span by 0.31 %, and the DC
        budget counted one conversion where the row subtracts two.
@@ -77,14 +76,16 @@ is listed in ``signoff/pending``.
        changes channel on that edge gave the wrong channel's decision.
      - minor
      - The comparators sample on the arrays' edge (s1 = 50).
-     - ``tests/test_ctrl.py`` schedule check. ``make review`` steps every input 1 ns after the clock
-       edge that samples it (typical corner, with device bypass in the deck): 67.4 LSB of DC error, a
-       failure. A run of three conversions shows why. The sequencer's outputs start to move about 1.1 ns
-       after the clock crosses its threshold and the top-plate and comparator-gate switches open about
-       0.7 ns later, so a step 1 ns after the clock edge is partly sampled. Arrays and comparators still
-       open on the same edge, which is the fix the finding asked for. The input must therefore hold until
-       the switches have opened, about 2 ns after the sampling edge, which the README states. The case
-       with the step 3 ns after the edge was started and not finished, so no margin beyond that is shown.
+     - ``tests/test_ctrl.py`` schedule check. ``make review`` steps every input after the clock edge that
+       samples it (typical corner, schematic amplifier, drawn array): 67.4 LSB of DC error with the step
+       1 ns after the edge and 17.4 LSB with it 3 ns after, both failures. A run of three conversions
+       shows two causes. The sequencer's outputs start to move about 1.1 ns after the clock crosses its
+       threshold and the top-plate and comparator-gate switches open about 0.7 ns later, so a step 1 ns
+       after the edge is partly sampled. After the top plates open, the bottom plates follow the input
+       until the next edge, so a full-scale step pushes the floating top plate of one side to about
+       −0.3 V, where its switch junctions conduct and the held charge leaks. Arrays and comparators
+       still open on the same edge, as the finding asked. The input must hold its value until the
+       bottom plates leave it, one clock cycle after the sampling edge, which the README states.
    * - R9
      - The tracking array joined the output with its bottom plates at the last DAC levels, a kick of up
        to 0.63 V and 164 ns of slewing.
@@ -215,9 +216,9 @@ slow and fast corners. Every block did its job. These findings carried repairs.
        floating amplifier inputs (``doc/design_notes.rst``, DAC switches released with the summing
        node). Each DAC bit now stays on until the delayed amplify control falls. A shortened convert run
        at the fast corner, schematic, gave codes 25 and 999 for ±0.95 V and residue errors below 1 mV.
-     - Convert bench at every corner in CI: 0.60 LSB at the fast corner, as at typical and slow. The
-       fast-corner mismatch run of ``make review`` finished 7 of its 10 samples before it was stopped,
-       with ngspice's device bypass still in the convert deck and the amplifier one revision before the
-       drawn one. It gave 0.87 to 2.16 LSB, and one sample (2.16 LSB, zero code 511) missed 2 LSB. Device
-       bypass was later found to move the gain bench's residue gain by 0.8 %, so these figures are
-       indicative only, and the run without bypass is still to be made.
+     - Convert bench at every corner in CI: 0.60 LSB at the fast corner, as at typical and slow. Of the
+       fast-corner mismatch run of ``make review`` (schematic amplifier, drawn array), samples 1 to 4
+       were run: 0.84 to 1.01 LSB of DC error, offset 0 to 3 LSB. Samples 5 to 10 were run only with
+       ngspice's device bypass in the deck, which moves the gain bench's residue gain by 0.8 %, and are
+       not counted. The output common mode of sample 2 reached 27.5 mV, outside the ±10 mV that the
+       nominal row holds.

@@ -88,8 +88,9 @@ The pictures are made from the built GDS by `scripts/layout_png.py`.
 | code and code_valid of conversion n | 100·(n + 1), latency 50 cycles |
 | first code_valid after reset | edge 200, for conversion 1; conversion 0 is a warm-up for the CMFB and is never flagged valid |
 
-The input must hold its value until the sampling switches have opened, about 2 ns after the sampling
-clock edge. An input stepped 1 ns after that edge is partly sampled (see R8 in `doc/design_review.rst`).
+The input must hold its value for one clock cycle after the sampling edge, until the bottom plates
+leave it. A full-scale step 1 ns or 3 ns after that edge corrupts the conversion (see R8 in
+`doc/design_review.rst`).
 
 ## Results
 
