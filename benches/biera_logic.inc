@@ -17,7 +17,7 @@ alogic [ d_clk d_rst_n d_cmp0 d_cmp1 d_cmp2 d_cmp3 d_cmp4 d_cmp5 d_cmp6 ] [ d_a_
 + d_b_hi0 d_b_hi1 d_b_hi2 d_b_hi3 d_b_hi4 d_b_hi5 d_b_hi6 d_b_lo0 d_b_lo1 d_b_lo2 d_b_lo3 d_b_lo4
 + d_b_lo5 d_b_lo6 d_amp_rst d_out_short d_cm_share d_cm_charge d_mux_in d_mux_out d_c_gate d_c_sig
 + d_c_tap d_strobe d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9
-+ d_code_valid d_est0 d_est1 d_est2 d_est3 d_est4 d_est5 d_est6 d_est7 d_est8 d_est9 d_est10 d_est11
++ d_code_valid d_overrange d_est0 d_est1 d_est2 d_est3 d_est4 d_est5 d_est6 d_est7 d_est8 d_est9 d_est10 d_est11
 + d_est12 d_est13 d_est14 d_est15 ] logic_rtl
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/biera_cosim.vvp"]
 

@@ -6,7 +6,7 @@ module biera_cosim (
     input  logic [8:0] din,
     output logic [25:0] dout0,
     output logic [25:0] dout1,
-    output logic [25:0] dout2
+    output logic [26:0] dout2
 );
 
     logic clk, rst_n;
@@ -18,7 +18,7 @@ module biera_cosim (
     logic amp_rst, out_short, cm_share, cm_charge;
     logic mux_in, mux_out, c_gate, c_sig, c_tap, strobe;
     logic [9:0] code;
-    logic code_valid;
+    logic code_valid, overrange;
     logic [15:0] estimate;
 
     assign {clk, rst_n, cmp[0], cmp[1], cmp[2], cmp[3], cmp[4], cmp[5], cmp[6]} = din;
@@ -36,7 +36,7 @@ module biera_cosim (
     };
 
     assign dout2 = {
-        code[1], code[2], code[3], code[4], code[5], code[6], code[7], code[8], code[9], code_valid,
+        code[1], code[2], code[3], code[4], code[5], code[6], code[7], code[8], code[9], code_valid, overrange,
         estimate[0], estimate[1], estimate[2], estimate[3], estimate[4], estimate[5], estimate[6],
         estimate[7], estimate[8], estimate[9], estimate[10], estimate[11], estimate[12], estimate[13],
         estimate[14], estimate[15]
@@ -75,12 +75,13 @@ module biera_cosim (
         .strobe(strobe),
         .code(code),
         .code_valid(code_valid),
+        .overrange(overrange),
         .estimate(estimate)
     );
 
     // readout for the convert bench's post script
     always @(posedge clk)
         if (code_valid)
-            $display("biera_code %0d %0d %0t", code, $signed(estimate), $time);
+            $display("biera_code %0d %0d %0t %0d", code, $signed(estimate), $time, overrange);
 
 endmodule

@@ -35,6 +35,7 @@ module biera_ctrl (
 
     output logic [9:0]  code,
     output logic        code_valid,
+    output logic        overrange,
     output logic [15:0] estimate
 );
 
@@ -69,9 +70,11 @@ module biera_ctrl (
     logic signed [15:0] sum;
     logic signed [15:0] rounded;
     logic signed [15:0] offset_code;
+    logic               clamp;
     assign sum = weighted(d1, K1) + weighted(d2, K2) + weighted(d3, K3) + weighted(d4, K4);
     assign rounded = (sum + 16'sd16) >>> 5;
     assign offset_code = rounded + 16'sd512;
+    assign clamp = (offset_code < 16'sd0) || (offset_code > 16'sd1023);
 
     // sequence counter and decisions
     always_ff @(posedge clk or negedge rst_n) begin
@@ -100,11 +103,13 @@ module biera_ctrl (
         if (!rst_n) begin
             code       <= 10'd512;
             code_valid <= 1'b0;
+            overrange  <= 1'b0;
             estimate   <= '0;
         end else begin
             code_valid <= (next == 7'd0) && warm;
             if (next == 7'd0 && sampled) begin
-                estimate <= sum;
+                estimate  <= sum;
+                overrange <= clamp;
                 if (offset_code < 16'sd0)
                     code <= 10'd0;
                 else if (offset_code > 16'sd1023)
@@ -116,6 +121,8 @@ module biera_ctrl (
     end
 
     // switch phases, registered so that every control changes right after its edge
+    // a_vin, mux_in and c_sig open on the sampling edge with the top plates and comparator gates;
+    // their drivers release them a few ns later, so the input need hold only for those ns
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             {a_vin, a_top, a_cfr, amp_rst, out_short, cm_share, mux_in} <= '1;
@@ -125,7 +132,7 @@ module biera_ctrl (
             {cm_charge, mux_out, c_gate, c_sig, c_tap, strobe} <= '0;
             {a_hi, a_lo, b_hi, b_lo} <= '0;
         end else begin
-            a_vin  <= during(next, 97, 99) || during(next, 0, 50);
+            a_vin  <= during(next, 97, 99) || during(next, 0, 49);
             a_top  <= during(next, 97, 99) || during(next, 0, 49) || during(next, 67, 79);
             a_cfr  <= during(next, 97, 99) || during(next, 0, 53) || during(next, 67, 83);
             a_amp  <= during(next, 55, 65) || during(next, 85, 95);
@@ -150,8 +157,11 @@ module biera_ctrl (
             // the short closes one cycle after an array leaves the summing node
             out_short <= during(next, 97, 99) || during(next, 0, 54) || during(next, 67, 69) || during(next, 82, 84);
             // after reset the cmfb capacitors hold no defined charge, so the first track
-            // refreshes them every four cycles before the normal gap-only refresh
-            if (!sampled && during(next, 0, 47)) begin
+            // refreshes them every four cycles before the normal gap-only refresh. a residue that
+            // rails pulls the shorted outputs and the cmfb gate below ground in the gaps, where the
+            // switch junctions take charge off the held plates, so the track after a clamped code
+            // refreshes them the same way
+            if ((!sampled || (next == 7'd0 ? clamp : overrange)) && during(next, 0, 47)) begin
                 cm_share  <= next[1:0] == 2'd0;
                 cm_charge <= next[1:0] == 2'd2;
             end else begin
@@ -160,10 +170,10 @@ module biera_ctrl (
                 cm_charge <= during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
             end
 
-            mux_in  <= during(next, 97, 99) || during(next, 0, 50);
+            mux_in  <= during(next, 97, 99) || during(next, 0, 49);
             mux_out <= during(next, 52, 95);
             c_gate  <= during(next, 0, 49) || during(next, 55, 64) || during(next, 70, 79) || during(next, 85, 94);
-            c_sig   <= during(next, 0, 50) || during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
+            c_sig   <= during(next, 0, 49) || during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
             c_tap   <= during(next, 52, 53) || during(next, 67, 68) || during(next, 82, 83) || during(next, 97, 98);
             strobe  <= (next == 7'd53) || (next == 7'd68) || (next == 7'd83) || (next == 7'd98);
         end

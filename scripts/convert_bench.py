@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -193,18 +194,18 @@ def main(environment):
     cells = [line.split()[1] for line in Path(environment["SIGNOFF_NETLIST"]).read_text(errors="replace").split("\n")
              if line.lower().startswith(".subckt ")]
 
-    # block runs
-    figures, groups = {}, {}
-    for name, (deck, names) in BLOCKS.items():
-        figures |= runs.read_figures(simulate(name, deck, cells, environment), names)
-        groups[f"{name} block run"] = names
-
-    # converter
+    # the converter runs on one thread while the block runs follow each other on another
     deck, names = CONVERTER
-    log = simulate("converter", deck, cells, environment, row_parameters(environment))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        converter = pool.submit(simulate, "converter", deck, cells, environment, row_parameters(environment))
+        figures, groups = {}, {}
+        for name, (block, block_names) in BLOCKS.items():
+            figures |= runs.read_figures(simulate(name, block, cells, environment), block_names)
+            groups[f"{name} block run"] = block_names
+        log = converter.result()
     figures |= runs.read_figures(log, names)
     groups["converter run"] = names
-    codes, inputs, powers, common_mode = post.parse(log)
+    codes, inputs, powers, common_mode, _ = post.parse(log)
     worst, offset, errors = post.dc_figures(codes, inputs)
     error_mv, (worst_number, worst_instant) = post.common_mode_error_mv(common_mode)
 

@@ -21,16 +21,17 @@ class BenchError(Exception):
 
 
 def parse(text):
-    """(codes, inputs, delivered powers, output common-mode errors) from the log.
+    """(codes, inputs, delivered powers, output common-mode errors, overrange flags) from the log.
 
-    Codes and inputs are keyed by conversion, powers by source, and common-mode errors by
-    (conversion, sub-ADC sampling instant 2 to 4).
+    Codes, inputs and overrange flags are keyed by conversion, powers by source, and common-mode
+    errors by (conversion, sub-ADC sampling instant 2 to 4).
     """
-    codes, inputs, powers, common_mode = {}, {}, {}, {}
+    codes, inputs, powers, common_mode, overrange = {}, {}, {}, {}, {}
     for line in text.splitlines():
         if line.startswith("biera_code"):
             words = line.split()
-            if len(words) != 4 or not all(re.fullmatch(r"-?\d+", word) for word in words[1:]):
+            if (len(words) != 5 or not all(re.fullmatch(r"-?\d+", word) for word in words[1:4])
+                    or words[4] not in ("0", "1")):
                 raise BenchError(f"unreadable code line: {line!r}")
             code, time_ps = int(words[1]), int(words[3])
             # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
@@ -44,6 +45,7 @@ def parse(text):
             if not 0 <= code <= 1023:
                 raise BenchError(f"code {code} out of range")
             codes[number] = code
+            overrange[number] = words[4] == "1"
             continue
         match = re.match(r"\s*(vin(\d+)|ocm(\d+)_(\d)|p_\w+)\s*=\s*(\S+)", line)
         if match:
@@ -55,7 +57,7 @@ def parse(text):
                 common_mode[int(match[3]), int(match[4])] = float(match[5])
             else:
                 powers[match[1]] = float(match[5])
-    return codes, inputs, powers, common_mode
+    return codes, inputs, powers, common_mode, overrange
 
 
 def dc_figures(codes, inputs):
@@ -96,13 +98,14 @@ def main():
     log = folder / "run.log"
     if not log.is_file():
         raise BenchError(f"no log in {folder}")
-    codes, inputs, powers, common_mode = parse(log.read_text(errors="replace"))
+    codes, inputs, powers, common_mode, overrange = parse(log.read_text(errors="replace"))
     worst, offset, errors = dc_figures(codes, inputs)
-    print("conversion  input_mV  code  deviation_LSB")
+    print("conversion  input_mV  code  overrange  deviation_LSB")
     for number in range(CONVERSIONS):
         deviation = f"{errors[number]:+.2f}" if number in errors else "-"
         code = codes.get(number, "-")
-        print(f"{number:10d}  {1000 * inputs[number]:8.2f}  {code:>4}  {deviation}")
+        flag = int(overrange[number]) if number in overrange else "-"
+        print(f"{number:10d}  {1000 * inputs[number]:8.2f}  {code:>4}  {flag:>9}  {deviation}")
     print(f"dc_error_lsb = {worst:.3f}")
     print(f"offset_lsb = {offset}")
     print(f"power_uw = {power_uw(powers):.2f}")

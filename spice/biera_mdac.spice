@@ -189,8 +189,6 @@ xshort outp outn out_short_on out_short_off vdd vss biera_tgate wn=2 wp=4 $ clea
 * each control is inverted once to its _off rail and again to its _on rail
 * a dac bit's first stage is an and-or-invert that keeps the bit on while the delayed amplify control
 * of its array is high (see dac hold below)
-xdb_a_vin a_vin vss vss vdd vdd a_vin_off sky130_fd_sc_hd__inv_4 $ 16 gates of 2/4 and 1/2
-xd_a_vin a_vin_off vss vss vdd vdd a_vin_on sky130_fd_sc_hd__inv_2
 xdb_a_top a_top vss vss vdd vdd a_top_off sky130_fd_sc_hd__inv_1 $ 2 small gates
 xd_a_top a_top_off vss vss vdd vdd a_top_on sky130_fd_sc_hd__inv_1
 xdb_a_amp a_amp vss vss vdd vdd a_amp_off sky130_fd_sc_hd__inv_1 $ 2 gates of 4/1 and the delay chain
@@ -280,7 +278,9 @@ xd_cm_charge cm_charge_off vss vss vdd vdd cm_charge_on sky130_fd_sc_hd__inv_2
 * on the edge where an array leaves the amplifier, its summing-node switches must open first.
 * the feedback switches and the other array's output switches close with their control but open
 * about 1.5 ns later, because their signal-dependent channel charge would otherwise reach the
-* amplifier inputs, which float until the next array joins and carry it into that residue
+* amplifier inputs, which float until the next array joins and carry it into that residue.
+* the input switches of A open the same way after the top plates on the sampling edge, so that the
+* sample is taken by the top plates alone and the input need hold only until the delayed release
 xdly1_a_fb a_amp vss vss vdd vdd a_fb_delay1 sky130_fd_sc_hd__dlygate4sd3_1
 xdly2_a_fb a_fb_delay1 vss vss vdd vdd a_fb_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 xdb_a_fb a_amp a_fb_delay2 vss vss vdd vdd a_fb_off sky130_fd_sc_hd__nor2_1 $ 2 gates of 4/8
@@ -289,6 +289,10 @@ xdly1_b_fb b_amp vss vss vdd vdd b_fb_delay1 sky130_fd_sc_hd__dlygate4sd3_1
 xdly2_b_fb b_fb_delay1 vss vss vdd vdd b_fb_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 xdb_b_fb b_amp b_fb_delay2 vss vss vdd vdd b_fb_off sky130_fd_sc_hd__nor2_1
 xd_b_fb b_fb_off vss vss vdd vdd b_fb_on sky130_fd_sc_hd__inv_2
+xdly1_a_vin a_vin vss vss vdd vdd a_vin_delay1 sky130_fd_sc_hd__dlygate4sd3_1
+xdly2_a_vin a_vin_delay1 vss vss vdd vdd a_vin_delay2 sky130_fd_sc_hd__dlygate4sd3_1
+xdb_a_vin a_vin a_vin_delay2 vss vss vdd vdd a_vin_off sky130_fd_sc_hd__nor2_4 $ 16 gates of 2/4 and 1/2
+xd_a_vin a_vin_off vss vss vdd vdd a_vin_on sky130_fd_sc_hd__inv_2
 xdly1_a_out a_out vss vss vdd vdd a_out_delay1 sky130_fd_sc_hd__dlygate4sd3_1
 xdly2_a_out a_out_delay1 vss vss vdd vdd a_out_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 xdb_a_out a_out a_out_delay2 vss vss vdd vdd a_out_off sky130_fd_sc_hd__nor2_4 $ 16 gates of 2/4 and 1/2
@@ -405,6 +409,7 @@ cw_vcm vcm vss 40f
 cw_vcmi vcmi vss 20f
 cw_outp outp vss 40f
 cw_outn outn vss 40f
+cw_a_vin_delay2 a_vin_delay2 vss 5f
 cw_a_fb_on a_fb_on vss 20f
 cw_a_fb_off a_fb_off vss 20f
 cw_b_fb_on b_fb_on vss 20f

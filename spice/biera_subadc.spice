@@ -4,18 +4,26 @@
 
 * control drivers
 * each control is inverted once for en_b and again for en
-xd_mux_in_b mux_in vss vss vdd vdd mux_in_b sky130_fd_sc_hd__inv_1 $ two multiplexer gates and the next inverter
+xd_mux_in_b mux_in mux_in_delay2 vss vss vdd vdd mux_in_b sky130_fd_sc_hd__nor2_1 $ two multiplexer gates and the next inverter
 xd_mux_in mux_in_b vss vss vdd vdd mux_in_en sky130_fd_sc_hd__inv_2 $ two multiplexer gates
 xd_mux_out_b mux_out vss vss vdd vdd mux_out_b sky130_fd_sc_hd__inv_1 $ two multiplexer gates and the next inverter
 xd_mux_out mux_out_b vss vss vdd vdd mux_out_en sky130_fd_sc_hd__inv_2 $ two multiplexer gates
 xd_c_gate_b c_gate vss vss vdd vdd c_gate_b sky130_fd_sc_hd__inv_2 $ 14 small gates and the wire
 xd_c_gate c_gate_b vss vss vdd vdd c_gate_en sky130_fd_sc_hd__inv_4 $ sharp sampling edge
-xd_c_sig_b c_sig vss vss vdd vdd c_sig_b sky130_fd_sc_hd__inv_2 $ 14 gates of 2 um and the wire
+xd_c_sig_b c_sig c_sig_delay2 vss vss vdd vdd c_sig_b sky130_fd_sc_hd__nor2_2 $ 14 gates of 2 um and the wire
 xd_c_sig c_sig_b vss vss vdd vdd c_sig_en sky130_fd_sc_hd__inv_4 $ 14 gates of 1 um and the wire
 xd_c_tap_b c_tap vss vss vdd vdd c_tap_b sky130_fd_sc_hd__inv_4 $ 14 gates of 9 um, about 0.5 pf
 xd_c_tap c_tap_b vss vss vdd vdd c_tap_en sky130_fd_sc_hd__inv_4 $ 14 gates of 3 um and the wire
 xd_strobe_b strobe vss vss vdd vdd strobe_b sky130_fd_sc_hd__inv_2 $ drives the strobe buffer only
 xd_strobe strobe_b vss vss vdd vdd clk sky130_fd_sc_hd__inv_4 $ seven tails and reset gates, edge near 1 ns at ss
+
+* late release
+* the input switches of the multiplexer and the comparators' signal switches close with their
+* control but open about 1.5 ns after it falls, behind the comparator gates that sample on that edge
+xdly1_mux_in mux_in vss vss vdd vdd mux_in_delay1 sky130_fd_sc_hd__dlygate4sd3_1
+xdly2_mux_in mux_in_delay1 vss vss vdd vdd mux_in_delay2 sky130_fd_sc_hd__dlygate4sd3_1
+xdly1_c_sig c_sig vss vss vdd vdd c_sig_delay1 sky130_fd_sc_hd__dlygate4sd3_1
+xdly2_c_sig c_sig_delay1 vss vss vdd vdd c_sig_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 
 * input multiplexer
 xmip vinp busp mux_in_en mux_in_b vdd vss biera_tgate wn=4 wp=8 $ well below the 1 kohm source with 0.7 pf of bus

@@ -15,7 +15,7 @@ module tb_biera_ctrl;
     logic amp_rst, out_short, cm_share, cm_charge;
     logic mux_in, mux_out, c_gate, c_sig, c_tap, strobe;
     logic [9:0] code;
-    logic code_valid;
+    logic code_valid, overrange;
     logic [15:0] estimate;
 
     biera_ctrl dut (.*);
@@ -39,11 +39,11 @@ module tb_biera_ctrl;
     // one line a cycle, read after the outputs have moved
     always @(posedge clk) if (rst_n) begin
         #1;
-        $display("phase %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
+        $display("phase %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
                  a_vin, a_top, a_amp, a_cfr, a_out, a_park, a_xv, a_hi, a_lo,
                  b_top, b_amp, b_cfr, b_out, b_park, b_xv, b_hi, b_lo,
                  amp_rst, out_short, cm_share, cm_charge,
-                 mux_in, mux_out, c_gate, c_sig, c_tap, strobe, code_valid, code, estimate);
+                 mux_in, mux_out, c_gate, c_sig, c_tap, strobe, code_valid, overrange, code, estimate);
         if (strobe) begin
             cmp = next_decision < count ? decisions[next_decision] : 7'b0001111;
             next_decision++;

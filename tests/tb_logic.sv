@@ -20,7 +20,7 @@ module tb_logic;
     logic amp_rst, out_short, cm_share, cm_charge;
     logic mux_in, mux_out, c_gate, c_sig, c_tap, strobe;
     logic [9:0] code;
-    logic code_valid;
+    logic code_valid, overrange;
     logic [15:0] estimate;
 
     biera_ctrl dut (.*);
@@ -61,9 +61,9 @@ module tb_logic;
     endfunction
 
     // closed cycles of each switch group, from the cycle schedule
-    function automatic logic [SWITCHES-1:0] schedule(int n, bit first_track);
+    function automatic logic [SWITCHES-1:0] schedule(int n, bit fast_track);
         logic [SWITCHES-1:0] closed;
-        closed[A_VIN] = between(n, 97, 99) || between(n, 0, 50);
+        closed[A_VIN] = between(n, 97, 99) || between(n, 0, 49);
         closed[A_TOP] = between(n, 97, 99) || between(n, 0, 49) || between(n, 67, 79);
         closed[A_AMP] = between(n, 55, 65) || between(n, 85, 95);
         closed[A_CFR] = between(n, 97, 99) || between(n, 0, 53) || between(n, 67, 83);
@@ -82,15 +82,15 @@ module tb_logic;
         closed[CM_SHARE] = between(n, 97, 99) || between(n, 0, 48) || between(n, 52, 53)
                         || between(n, 67, 68) || between(n, 82, 83);
         closed[CM_CHARGE] = between(n, 55, 65) || between(n, 70, 80) || between(n, 85, 95);
-        closed[MUX_IN] = between(n, 97, 99) || between(n, 0, 50);
+        closed[MUX_IN] = between(n, 97, 99) || between(n, 0, 49);
         closed[MUX_OUT] = between(n, 52, 95);
         closed[C_GATE] = between(n, 0, 49) || between(n, 55, 64) || between(n, 70, 79) || between(n, 85, 94);
-        closed[C_SIG] = between(n, 0, 50) || between(n, 55, 65) || between(n, 70, 80) || between(n, 85, 95);
+        closed[C_SIG] = between(n, 0, 49) || between(n, 55, 65) || between(n, 70, 80) || between(n, 85, 95);
         closed[C_TAP] = between(n, 52, 53) || between(n, 67, 68) || between(n, 82, 83) || between(n, 97, 98);
         closed[STROBE] = n == 53 || n == 68 || n == 83 || n == 98;
 
-        // the first track after reset refreshes the cmfb every four cycles
-        if (first_track && n <= 47) begin
+        // the first track after reset or after a clamped code refreshes the cmfb every four cycles
+        if (fast_track && n <= 47) begin
             closed[CM_SHARE] = n % 4 == 0;
             closed[CM_CHARGE] = n % 4 == 2;
         end
@@ -185,7 +185,7 @@ module tb_logic;
 
     task automatic check_phases();
         logic [SWITCHES-1:0] closed;
-        closed = schedule(cycle, conversion == 0);
+        closed = schedule(cycle, conversion == 0 || clamped(estimates[case_of(conversion - 1)]));
         for (int index = 0; index < SWITCHES; index++)
             if (present[index] !== closed[index])
                 fail($sformatf("conversion %0d cycle %0d: %s is %b, expected %b",
@@ -240,6 +240,13 @@ module tb_logic;
         end
     endtask
 
+    // the rounded estimate lies outside codes 0 to 1023
+    function automatic logic clamped(int value);
+        int offset_code;
+        offset_code = ((value + 16) >>> 5) + 512;
+        return offset_code < 0 || offset_code > 1023;
+    endfunction
+
     // code of conversion c - 1 at cycle 0 of conversion c, flagged unless c - 1 is the warm-up, then held
     task automatic check_code();
         int number;
@@ -254,6 +261,9 @@ module tb_logic;
             if (estimate !== 16'(estimates[number]))
                 fail($sformatf("conversion %0d: estimate %0d, expected %0d for case %0d", conversion - 1,
                                $signed(estimate), estimates[number], number));
+            if (overrange !== clamped(estimates[number]))
+                fail($sformatf("conversion %0d: overrange %b for estimate %0d of case %0d", conversion - 1,
+                               overrange, estimates[number], number));
         end else if (conversion > 0 && code !== held) begin
             fail($sformatf("conversion %0d cycle %0d: code moved from %0d to %0d", conversion, cycle, held, code));
         end

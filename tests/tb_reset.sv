@@ -16,40 +16,40 @@ module tb_reset;
     logic amp_rst, out_short, cm_share, cm_charge;
     logic mux_in, mux_out, c_gate, c_sig, c_tap, strobe;
     logic [9:0] code;
-    logic code_valid;
+    logic code_valid, overrange;
     logic [15:0] estimate;
 
     biera_ctrl dut (.*);
 
     always #25 clk = ~clk;
 
-    wire [77:0] outputs = {
+    wire [78:0] outputs = {
         a_vin, a_top, a_amp, a_cfr, a_out, a_park, a_xv, a_hi, a_lo,
         b_top, b_amp, b_cfr, b_out, b_park, b_xv, b_hi, b_lo,
         amp_rst, out_short, cm_share, cm_charge,
         mux_in, mux_out, c_gate, c_sig, c_tap, strobe,
-        code, code_valid, estimate
+        code, code_valid, overrange, estimate
     };
 
-    string ports [30] = '{
+    string ports [31] = '{
         "a_vin", "a_top", "a_amp", "a_cfr", "a_out", "a_park", "a_xv", "a_hi", "a_lo",
         "b_top", "b_amp", "b_cfr", "b_out", "b_park", "b_xv", "b_hi", "b_lo",
         "amp_rst", "out_short", "cm_share", "cm_charge",
         "mux_in", "mux_out", "c_gate", "c_sig", "c_tap", "strobe",
-        "code", "code_valid", "estimate"
+        "code", "code_valid", "overrange", "estimate"
     };
-    int widths [30] = '{
+    int widths [31] = '{
         1, 1, 1, 1, 1, 1, 1, 7, 7,
         1, 1, 1, 1, 1, 1, 7, 7,
         1, 1, 1, 1,
         1, 1, 1, 1, 1, 1,
-        10, 1, 16
+        10, 1, 1, 16
     };
 
     function automatic string bit_name(int index);
         int low;
         low = $bits(outputs);
-        for (int port = 0; port < 30; port++) begin
+        for (int port = 0; port < 31; port++) begin
             low -= widths[port];
             // a string ternary trips icarus, so the two names are returned apart
             if (index >= low && widths[port] == 1) return ports[port];

@@ -36,7 +36,7 @@ def log(codes, inputs=INPUTS, powers=POWERS, common_mode=None):
         if number == post.WARM_UP:
             continue
         time_ps = int((post.FIRST_EDGE_NS + post.PERIOD_NS * (number + 1) + 50) * 1000)
-        lines.append(f"biera_code {code} 0 {time_ps}")
+        lines.append(f"biera_code {code} 0 {time_ps} 0")
     lines += [f"vin{number}            =  {volts:.6e}" for number, volts in enumerate(inputs)]
     lines += [f"{name}              =  {value:.6e}" for name, value in powers.items()]
     common_mode = flat_common_mode() if common_mode is None else common_mode
@@ -45,7 +45,7 @@ def log(codes, inputs=INPUTS, powers=POWERS, common_mode=None):
 
 
 def figures(text):
-    codes, inputs, powers, _ = post.parse(text)
+    codes, inputs, powers, _, _ = post.parse(text)
     worst, offset, _ = post.dc_figures(codes, inputs)
     return worst, offset, post.power_uw(powers)
 
@@ -90,13 +90,13 @@ def test_power_counts_supply_and_delivering_references_only():
 def test_a_code_for_the_warm_up_fails():
     text = log([ideal(volts) for volts in INPUTS])
     with pytest.raises(post.BenchError):
-        post.parse("biera_code 512 0 6051000\n" + text)
+        post.parse("biera_code 512 0 6051000 0\n" + text)
 
 
 def test_a_code_outside_the_run_fails():
     text = log([ideal(volts) for volts in INPUTS])
     with pytest.raises(post.BenchError):
-        post.parse(text + "\nbiera_code 512 0 96051000")
+        post.parse(text + "\nbiera_code 512 0 96051000 0")
 
 
 def test_missing_code_fails():
@@ -118,6 +118,24 @@ def test_garbled_lines_fail():
         post.parse(text.replace("biera_code 512", "biera_code 5x2", 1))
     with pytest.raises(post.BenchError):
         post.parse(text.replace("vin3            =  9.5", "vin3            =  nine", 1))
+
+
+def test_overrange_flags_are_read_by_conversion():
+    text = log([ideal(volts) for volts in INPUTS])
+    lines = text.split("\n")
+    third = next(index for index, line in enumerate(lines) if line.startswith("biera_code"))
+    lines[third + 1] = lines[third + 1][:-1] + "1"
+    flags = post.parse("\n".join(lines))[4]
+    assert flags[2] and not flags[1] and not flags[3]
+    assert sorted(flags) == list(range(1, post.CONVERSIONS))
+
+
+def test_a_code_line_without_its_flag_fails():
+    text = log([ideal(volts) for volts in INPUTS])
+    line = next(line for line in text.split("\n") if line.startswith("biera_code"))
+    for garbled in (line[:-2], line[:-1] + "2", line[:-1] + "x", line + " 0"):
+        with pytest.raises(post.BenchError):
+            post.parse(text.replace(line, garbled))
 
 
 def test_zero_conversion_must_be_at_zero():

@@ -14,12 +14,12 @@ CASES = ROOT / "tests" / "cases" / "ctrl_decisions.txt"
 SIGNALS = ["a_vin", "a_top", "a_amp", "a_cfr", "a_out", "a_park", "a_xv", "a_hi", "a_lo",
            "b_top", "b_amp", "b_cfr", "b_out", "b_park", "b_xv", "b_hi", "b_lo",
            "amp_rst", "out_short", "cm_share", "cm_charge",
-           "mux_in", "mux_out", "c_gate", "c_sig", "c_tap", "strobe", "code_valid", "code", "estimate"]
+           "mux_in", "mux_out", "c_gate", "c_sig", "c_tap", "strobe", "code_valid", "overrange", "code", "estimate"]
 BUSES = {"a_hi", "a_lo", "b_hi", "b_lo"}
 
 # closed cycles of each switch group, as the cycle schedule gives them
 SCHEDULE = {
-    "a_vin": [(97, 99), (0, 50)],
+    "a_vin": [(97, 99), (0, 49)],
     "a_top": [(97, 99), (0, 49), (67, 79)],
     "a_cfr": [(97, 99), (0, 53), (67, 83)],
     "a_amp": [(55, 65), (85, 95)],
@@ -36,10 +36,10 @@ SCHEDULE = {
     "out_short": [(97, 99), (0, 54), (67, 69), (82, 84)],
     "cm_share": [(97, 99), (0, 48), (52, 53), (67, 68), (82, 83)],
     "cm_charge": [(55, 65), (70, 80), (85, 95)],
-    "mux_in": [(97, 99), (0, 50)],
+    "mux_in": [(97, 99), (0, 49)],
     "mux_out": [(52, 95)],
     "c_gate": [(0, 49), (55, 64), (70, 79), (85, 94)],
-    "c_sig": [(0, 50), (55, 65), (70, 80), (85, 95)],
+    "c_sig": [(0, 49), (55, 65), (70, 80), (85, 95)],
     "c_tap": [(52, 53), (67, 68), (82, 83), (97, 98)],
     "strobe": [(53, 53), (68, 68), (83, 83), (98, 98)],
 }
@@ -132,13 +132,25 @@ def test_no_node_makes_and_breaks_on_one_edge(trace):
     assert not faults, "\n".join(faults[:10])
 
 
+def clamps(decisions):
+    """The rebuilt value lies outside codes 0 to 1023."""
+    _, estimate = plan_code(decisions)
+    return not 0 <= math.floor(estimate / 32 + 512.5) <= 1023
+
+
 def test_phases_follow_the_schedule(trace):
-    rows, _ = trace
-    for offset, row in enumerate(rows[100:300]):
-        cycle = offset % 100
+    rows, conversions = trace
+    # conversions 1 and 2 follow clamped codes and refresh the cmfb as after reset, 3 and 4 do not
+    assert [clamps(conversions[number - 1]) for number in range(1, 5)] == [True, True, False, False]
+    for offset, row in enumerate(rows[100:500]):
+        number, cycle = 1 + offset // 100, offset % 100
+        fast = clamps(conversions[number - 1]) and cycle <= 47
         for name, windows in SCHEDULE.items():
-            expected = int(any(first <= cycle <= last for first, last in windows))
-            assert row[name] == expected, f"{name} at cycle {cycle}: {row[name]}, expected {expected}"
+            if fast and name in ("cm_share", "cm_charge"):
+                expected = int(cycle % 4 == (0 if name == "cm_share" else 2))
+            else:
+                expected = int(any(first <= cycle <= last for first, last in windows))
+            assert row[name] == expected, f"{name} at cycle {cycle} of conversion {number}: {row[name]}, expected {expected}"
 
 
 def test_cmfb_refreshes_quickly_after_reset(trace):
