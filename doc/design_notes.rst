@@ -61,6 +61,88 @@ False operating point in the stability bench
    The bench's DC source for the CMFB node could drive it above vdd and turn on the PMOS of an open
    CMFB switch. The source is now clamped inside the rails.
 
+Output common mode 74 mV low in the settle bench at ff, 1.98 V, R and C high
+   The settle bench starts from an operating point with every CMFB switch open, in which the CMFB gate
+   floats about 0.29 V above vref and holds both outputs at ground. The fast refreshes then pull the
+   gate below ground, and the outputs come up only 1.46 µs into the run at this crossing, against
+   0.92 µs at the fast corner and 0.95 µs at typical, because its bias current is the lowest
+   (first-stage tail 19.0 µA, against 30.3 µA at fast) and its capacitors the largest. By then the 15
+   fast refreshes are over, and only one recharge of the refresh capacitors follows, so the sense
+   capacitors carry most of the start-up charge through the amplification. The common-mode amplifier
+   itself is balanced, with vcmfb 0.2 mV below vref at the end of the amplification (−0.7 mV at fast,
+   +0.9 mV at typical), and vref is 135 mV, between the 126 mV of typical and the 161 mV of fast. A
+   copy of the bench with 25 fast refreshes and the rest of its sequence 1 µs later ends at +3.2 mV at
+   the same crossing, so the error belongs to the bench's warm-up and not to the amplifier. The
+   sequencer refreshes every four cycles through the first track, and the converter was not run at this
+   crossing. Schematic runs of the settle bench at nominal mismatch.
+
+Output common mode spread by mismatch
+   The common-mode amplifier trims the first-stage load with its own branch current through the 1:1
+   mirror from xne1 into xnca and xncb, and its pair (xpe1, xpe2) has only 45 µS at the fast corner.
+   Any current error in the balance of tail (xp0), fixed load (xpd, xnd, xnfa, xnfb) and trim is
+   referred to vcmfb through that transconductance, and the sense capacitors carry vcmfb − vref to the
+   output one to one. DC runs of the amplifier's schematic core with an ideal CMFB, shifting one
+   threshold at a time by 1 mV, give the sensitivities below. With the kit's threshold mismatch
+   coefficients they add up to a standard deviation of 6.7 mV at the fast corner, 6.9 mV at typical and
+   7.3 mV at slow, and xne1, xpd and xp0 carry nearly two thirds of the variance.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - Type, W × L
+        - σ of Vt
+        - Output common mode per mV of Vt
+        - σ at the output, fast
+      * - xne1
+        - nfet_01v8_lvt, 8 × 2 µm
+        - 1.36 mV
+        - 2.7 mV
+        - 3.6 mV
+      * - xpd
+        - pfet_01v8_lvt, 16 × 4 µm
+        - 1.36 mV
+        - 2.4 mV
+        - 3.2 mV
+      * - xp0
+        - pfet_01v8_lvt, 64 × 4 µm
+        - 0.68 mV
+        - 3.2 mV
+        - 2.2 mV
+      * - xnca, xncb
+        - nfet_01v8_lvt, 8 × 2 µm
+        - 1.36 mV
+        - 1.4 mV
+        - 1.9 mV each
+      * - xpe1, xpe2
+        - pfet_01v8_lvt, 16 × 2 µm
+        - 1.93 mV
+        - 0.9 mV
+        - 1.7 mV each
+      * - xnd
+        - nfet_01v8, 16 × 8 µm
+        - 0.30 mV
+        - 5.1 mV
+        - 1.5 mV
+      * - xpet
+        - pfet_01v8_lvt, 16 × 4 µm
+        - 1.36 mV
+        - 0.8 mV
+        - 1.1 mV
+
+   The schematic settle bench at the fast corner with the mismatch samples of seeds 1 to 10 (as
+   ``signoff sim`` draws them) ended −9.3 to +24.2 mV from vcm, four of them past 10 mV, against
+   +4.7 mV at nominal mismatch. In each sample vcmfb − vref agreed within 0.4 mV with the sum of the
+   sensitivities times the sample's threshold shifts. The rest of each figure, 4.0 to 8.2 mV (5.4 mV at
+   nominal mismatch), is the sense capacitors' own charge error. The converter's ten samples at the
+   fast corner (−5.7 to 27.5 mV) are another draw of the same devices and fit the same spread. Larger
+   mirror devices narrow it only slowly: xne1, xne2, xnca and xncb at 16 × 4 µm bring the standard
+   deviation at fast from 6.7 to 5.4 mV in the same DC runs, and xpd and xp0 remain. The amplifier is
+   kept, and the thresholds row through the amplifier path (``thresholds_output_cm``) now covers output
+   common modes of 0.70 and 0.85 V at the slow corner, where it gives 4.5 and 3.5 mV on the schematic
+   at nominal mismatch. A sweep of the same bench at the slow corner gave 4.5, 3.5, 3.5, 3.5, 3.5 and
+   3.5 mV at 0.70, 0.72, 0.76, 0.80, 0.83 and 0.85 V.
+
 DAC switches released with the summing node
    When an array left the amplifier, its DAC switches opened on the same edge as its summing-node
    switches and, at the reference levels, turned off first. Their channel charge, about 2.5 mV a DAC
@@ -314,7 +396,8 @@ added as a row.
 
 The settle bench's output common-mode error at the end of the amplification was −10.4 to +7.1 mV at
 five crossings and −74.0 mV at the fast process with 1.98 V and high resistors and capacitors, as on
-the earlier amplifier (−74.9 mV). No row holds that figure in the settle bench. The converter's own row
-(``output_common_mode``) is judged only at the three corners, and the thresholds row at output common
-mode covers ±10 mV, so at that crossing the sub-ADC's thresholds through the amplifier path are not
-covered by a run. The case is listed here and in the datasheet.
+the earlier amplifier (−74.9 mV). That figure comes from the bench's warm-up (see Output common mode
+74 mV low in the settle bench at ff, 1.98 V, R and C high). No row holds it in the settle bench. The
+converter's own row (``output_common_mode``) is judged only at the three corners, and the thresholds
+row at output common mode covers 0.70 and 0.85 V, which takes in all six crossings. The case is
+listed here and in the datasheet.
