@@ -46,9 +46,10 @@ signoff: rtl layout
 crossings: rtl
 	$(SIGNOFF) run records/crossings.toml -j $(JOBS)
 
-# converter runs of the design review at input common mode, late input step and fast mismatch
+# converter runs of the design review at input common mode, late input step, fast mismatch and overrange
 review: rtl layout
 	$(SIGNOFF) run records/review.toml -j $(JOBS)
+	$(SIGNOFF) run records/overrange.toml -j $(JOBS)
 
 # model linearity, ENOB against amplitude and the datasheet plots, from the last sign-off run's model parameters
 model-records:
