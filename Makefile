@@ -7,7 +7,7 @@ COSIM    := build/rtl/biera_cosim.vvp
 LAYOUTS  := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout convert logic flow test pytest signoff crossings review model-records pending clean
+.PHONY: all rtl layout convert logic flow test pytest signoff crossings review powerup model-records pending clean
 
 all: convert
 
@@ -50,6 +50,10 @@ crossings: rtl
 review: rtl layout
 	$(SIGNOFF) run records/review.toml -j $(JOBS)
 	$(SIGNOFF) run records/overrange.toml -j $(JOBS)
+
+# converter runs at the slow corner from a supply ramp with reset released at its end, and on a steady supply
+powerup: rtl layout
+	$(SIGNOFF) run records/powerup.toml -j $(JOBS)
 
 # model linearity, ENOB against amplitude and the datasheet plots, from the last sign-off run's model parameters
 model-records:

@@ -1,0 +1,78 @@
+"""Figures of the power-up bench, from its ngspice log: the first two valid codes and the output common mode."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+PERIOD_NS = 5000.0
+CONVERSIONS = (1, 2)
+INSTANTS = (2, 3, 4)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse(text):
+    """(codes by conversion, common-mode errors by (conversion, instant), release time in ns) from the log."""
+    lines = text.splitlines()
+    release = [float(match[1]) for line in lines if (match := re.match(rf"\s*release_us\s*=\s*({NUMBER})", line))]
+    if len(release) != 1:
+        raise BenchError("the log gives no single release_us")
+    release_ns = 1000 * release[0]
+
+    codes, common_mode = {}, {}
+    for line in lines:
+        if line.startswith("biera_code"):
+            words = line.split()
+            if len(words) != 4 or not all(re.fullmatch(r"-?\d+", word) for word in words[1:]):
+                raise BenchError(f"unreadable code line: {line!r}")
+            code, time_ps = int(words[1]), int(words[3])
+            # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
+            number = math.floor((time_ps / 1000 - release_ns) / PERIOD_NS) - 1
+            if number == 0:
+                raise BenchError("a code was flagged valid for the warm-up conversion")
+            if number not in CONVERSIONS:
+                raise BenchError(f"a code at {time_ps} ps belongs to no conversion of the bench")
+            if number in codes:
+                raise BenchError(f"two codes for conversion {number}")
+            codes[number] = code
+            continue
+        match = re.match(rf"\s*ocm(\d)_(\d)\s*=\s*({NUMBER})", line)
+        if match:
+            common_mode[int(match[1]), int(match[2])] = float(match[3])
+    return codes, common_mode, release_ns
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise BenchError(f"no log in {folder}")
+    codes, common_mode, _ = parse(log.read_text(errors="replace"))
+    missing = [number for number in CONVERSIONS if number not in codes]
+    if missing:
+        raise BenchError(f"no code for conversions {missing}")
+    wanted = [(number, instant) for number in (0, *CONVERSIONS) for instant in INSTANTS]
+    if lost := [key for key in wanted if key not in common_mode]:
+        raise BenchError(f"no output common mode for (conversion, instant) {lost}")
+
+    print("conversion  code  out_cm_less_vcm_mV at cycles 65 80 95")
+    for number in (0, *CONVERSIONS):
+        errors = " ".join(f"{1000 * common_mode[number, instant]:+7.2f}" for instant in INSTANTS)
+        print(f"{number:10d}  {codes.get(number, '-'):>4}  {errors}")
+    print(f"code1 = {codes[1]}")
+    print(f"code2 = {codes[2]}")
+    worst = max(INSTANTS, key=lambda instant: abs(common_mode[1, instant]))
+    print(f"out_cm_error_mv = {1000 * common_mode[1, worst]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError) as failure:
+        print(f"powerup post: {failure}", file=sys.stderr)
+        sys.exit(1)
