@@ -20,6 +20,15 @@ class BenchError(Exception):
     pass
 
 
+def code_line(line):
+    """(code, estimate, time in ps, overrange flag) of the sequencer's "biera_code" print."""
+    words = line.split()
+    if (len(words) != 5 or words[0] != "biera_code" or not all(re.fullmatch(r"-?\d+", word) for word in words[1:4])
+            or words[4] not in ("0", "1")):
+        raise BenchError(f"unreadable code line: {line!r}")
+    return int(words[1]), int(words[2]), int(words[3]), words[4] == "1"
+
+
 def parse(text):
     """(codes, inputs, delivered powers, output common-mode errors, overrange flags) from the log.
 
@@ -29,11 +38,7 @@ def parse(text):
     codes, inputs, powers, common_mode, overrange = {}, {}, {}, {}, {}
     for line in text.splitlines():
         if line.startswith("biera_code"):
-            words = line.split()
-            if (len(words) != 5 or not all(re.fullmatch(r"-?\d+", word) for word in words[1:4])
-                    or words[4] not in ("0", "1")):
-                raise BenchError(f"unreadable code line: {line!r}")
-            code, time_ps = int(words[1]), int(words[3])
+            code, _, time_ps, flag = code_line(line)
             # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
             number = math.floor((time_ps / 1000 - FIRST_EDGE_NS) / PERIOD_NS) - 1
             if number == WARM_UP:
@@ -45,7 +50,7 @@ def parse(text):
             if not 0 <= code <= 1023:
                 raise BenchError(f"code {code} out of range")
             codes[number] = code
-            overrange[number] = words[4] == "1"
+            overrange[number] = flag
             continue
         match = re.match(r"\s*(vin(\d+)|ocm(\d+)_(\d)|p_\w+)\s*=\s*(\S+)", line)
         if match:

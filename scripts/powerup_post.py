@@ -12,8 +12,9 @@ INSTANTS = (2, 3, 4)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class BenchError(Exception):
-    pass
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from convert_post import BenchError, code_line  # noqa: E402
 
 
 def parse(text):
@@ -27,10 +28,7 @@ def parse(text):
     codes, common_mode = {}, {}
     for line in lines:
         if line.startswith("biera_code"):
-            words = line.split()
-            if len(words) != 4 or not all(re.fullmatch(r"-?\d+", word) for word in words[1:]):
-                raise BenchError(f"unreadable code line: {line!r}")
-            code, time_ps = int(words[1]), int(words[3])
+            code, _, time_ps, _ = code_line(line)
             # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
             number = math.floor((time_ps / 1000 - release_ns) / PERIOD_NS) - 1
             if number == 0:
