@@ -38,9 +38,14 @@ test: rtl layout pytest signoff pending
 pytest: rtl
 	python3 -m pytest -q tests
 
+# the drawn core's run is short and mostly serial, so it shares the machine with the main run, and
+# its report follows the main one
 signoff: rtl layout
-	$(SIGNOFF) run signoff/biera_core.toml -j $(JOBS)
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	mkdir -p build
+	$(SIGNOFF) run signoff/biera_core.toml -j 2 > build/signoff_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS); main=$$?; \
+	wait $$core; status=$$?; cat build/signoff_core.log; \
+	test $$main -eq 0 && test $$status -eq 0
 
 # process, supply, temperature and passive crossings, run by hand outside CI
 crossings: rtl

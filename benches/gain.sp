@@ -89,14 +89,16 @@ xlogic clk rst_n cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
 + vdd 0 biera_logic
 
 * device under test wired as in the converter, with the sub-adc loading the outputs
-* the sub-adc decisions are not used, and its latches start low rather than at their mid-rail balance point
+* the sub-adc decisions are not used, and its latches start low rather than at their mid-rail balance point.
+* its strobe is held low: the latches are back in reset before every amplify window, so the load is the
+* same, and each strobe cost about 70 points of the run
 .nodeset v(sub0)=0 v(sub1)=0 v(sub2)=0 v(sub3)=0 v(sub4)=0 v(sub5)=0 v(sub6)=0
 xdut vdd 0 vinp vinn vrefp vrefn vladp vladn vcm vcmi
 + a_vin a_top a_amp a_cfr a_out a_park a_xv
 + a_hi0 a_hi1 a_hi2 a_hi3 a_hi4 a_hi5 a_hi6 a_lo0 a_lo1 a_lo2 a_lo3 a_lo4 a_lo5 a_lo6
 + b_top b_amp b_cfr b_out b_park b_xv
 + b_hi0 b_hi1 b_hi2 b_hi3 b_hi4 b_hi5 b_hi6 b_lo0 b_lo1 b_lo2 b_lo3 b_lo4 b_lo5 b_lo6
-+ amp_rst out_short cm_share cm_charge mux_in mux_out c_gate c_sig c_tap strobe
++ amp_rst out_short cm_share cm_charge mux_in mux_out c_gate c_sig c_tap 0
 + sub0 sub1 sub2 sub3 sub4 sub5 sub6
 + biera_analog
 
