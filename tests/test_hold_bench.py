@@ -1,8 +1,7 @@
 """Hold bench measurement: the bench's own control section run on ideal sources with known answers."""
 
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,31 +10,19 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "hold.sp"
 IDEAL = ROOT / "tests" / "cases" / "hold_bench" / "ideal.sp"
 LSB_V = 2.0 / 1024
+sys.path.insert(0, str(ROOT / "tests"))
 
-
-def known_deck(values, drop=None):
-    """The ideal circuit with the given known values, then the bench's parameters and control section."""
-    bench = BENCH.read_text()
-    circuit = IDEAL.read_text()
-    if drop:
-        circuit = "\n".join(line for line in circuit.split("\n") if not line.startswith(drop))
-    parameters = [line for line in bench.split("\n") if re.match(r"\.(cs)?param\s", line)]
-    control = bench[bench.index("\n.control") + 1:bench.index("\n.endc") + 6]
-    known = ".param " + " ".join(f"{name}={value}" for name, value in values.items())
-    return "\n".join([circuit, *parameters, known, control, ".end", ""])
+import known_answer  # noqa: E402
 
 
 def run(tmp_path, drop=None, **values):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is needed")
-    (tmp_path / "known.sp").write_text(known_deck(values, drop))
-    done = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop)
     figures = {}
-    for line in done.stdout.splitlines():
+    for line in text.splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)", line)
         if match:
             figures[match[1]] = float(match[2])
-    return done, figures
+    return text, figures
 
 
 def residue(error_lsb, base=0.4275):
@@ -78,6 +65,6 @@ def test_dead_comparator_gates_give_no_figure(tmp_path):
 
 
 def test_a_missing_copy_fails(tmp_path):
-    done, figures = run(tmp_path, drop="xstep", held=0.4275, step=0.4275, divider=-0.8, suberror=0)
+    text, figures = run(tmp_path, drop="xstep", held=0.4275, step=0.4275, divider=-0.8, suberror=0)
     assert "hold_error_lsb" not in figures
-    assert re.search(r"(?i)error|no such vector", done.stdout + done.stderr)
+    assert re.search(r"(?i)error|no such vector", text)

@@ -1,8 +1,5 @@
 """Overrange bench measurement: the bench's own control section and figures on ideal sources with known answers."""
 
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +10,9 @@ BENCH = ROOT / "benches" / "overrange.sp"
 IDEAL = ROOT / "tests" / "cases" / "overrange_bench" / "ideal.sp"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests"))
 
+import known_answer  # noqa: E402
 import overrange_bench as overrange  # noqa: E402
 from model import runs  # noqa: E402
 
@@ -22,19 +21,7 @@ OWN = 5.7 * (0.2 - 0.125)
 
 
 def known_log(tmp_path, name, drop=None, **values):
-    """ngspice's log of the ideal circuit with the given values, run through the bench's control section."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is needed")
-    bench = BENCH.read_text()
-    circuit = IDEAL.read_text()
-    if drop:
-        circuit = "\n".join(line for line in circuit.split("\n") if not line.startswith(drop))
-    parameters = [line for line in bench.split("\n") if re.match(r"\.(cs)?param\s", line)]
-    control = bench[bench.index("\n.control") + 1:bench.index("\n.endc") + 6]
-    known = ".param " + " ".join(f"{key}={value}" for key, value in values.items())
-    (tmp_path / f"{name}.sp").write_text("\n".join([circuit, *parameters, known, control, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    return done.stdout + done.stderr
+    return known_answer.run(BENCH, IDEAL, tmp_path, name, values, drop)
 
 
 def figures(tmp_path, reference, overrange_values):

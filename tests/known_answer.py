@@ -1,0 +1,23 @@
+"""A bench's own parameters and control section run on an ideal circuit whose answers are known."""
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+
+def run(bench, ideal, folder, name, values, drop=None):
+    """ngspice's output for the ideal circuit with the given values, less its lines that start with drop."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is needed")
+    text = bench.read_text()
+    circuit = ideal.read_text()
+    if drop:
+        circuit = "\n".join(line for line in circuit.split("\n") if not line.startswith(drop))
+    parameters = [line for line in text.split("\n") if re.match(r"\.(cs)?param\s", line)]
+    control = text[text.index("\n.control") + 1:text.index("\n.endc") + 6]
+    known = ".param " + " ".join(f"{key}={value}" for key, value in values.items())
+    (folder / f"{name}.sp").write_text("\n".join([circuit, *parameters, known, control, ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    return done.stdout + done.stderr
