@@ -59,4 +59,6 @@ cw_c_sig_en c_sig_en vss 50f
 cw_c_sig_b c_sig_b vss 50f
 cw_c_tap_en c_tap_en vss 50f
 cw_c_tap_b c_tap_b vss 50f
+cw_mux_in_delay2 mux_in_delay2 vss 5f
+cw_c_sig_delay2 c_sig_delay2 vss 5f
 .ends biera_subadc
