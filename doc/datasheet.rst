@@ -126,6 +126,10 @@ Pins
    * - code_valid
      - out
      - High for one cycle when code holds a new conversion.
+   * - overrange
+     - out
+     - High with code_valid when the rebuilt value of that conversion lay outside codes 0 to 1023,
+       so that code was clamped. It holds until the next code.
    * - estimate[15:0]
      - out
      - V̂ before rounding, two's complement, 2⁻¹⁴ V a step.
@@ -135,7 +139,9 @@ Timing
 
 A conversion takes 100 cycles of the 20 MHz clock. Array A tracks the input from cycle 97 to cycle 49.
 The sampling instant is the rising edge of cycle 50, on which the top plates of A and the comparator
-gates open together. The first decision is registered at cycle 54 and the residue is amplified on A
+gates open together. The bottom plates of A, the multiplexer's input switches and the comparators'
+signal switches are switched off on the same edge, but their drivers release them through two delay
+cells, about 1 to 2 ns after the top plates, so the input must hold only until then. The first decision is registered at cycle 54 and the residue is amplified on A
 from 55 to 65, sampled by B and the sub-ADC at 65, amplified on B from 70 to 80, sampled at 80,
 amplified on A from 85 to 95, and decided for the last time at 99. Each amplification has 500 ns from
 its first edge to the edge that samples it. The CMFB is refreshed only in the gap cycles between
@@ -160,9 +166,20 @@ After reset, conversion 0 is a warm-up in which the sequencer refreshes the CMFB
 the track phase, because the CMFB capacitors hold no defined charge. Its code is never flagged valid.
 A reset asserted in the middle of a conversion aborts it, and the sequence restarts as after power-up.
 
-The input must hold its value for one clock cycle after the sampling edge, until the bottom plates of
-A leave it at cycle 51. A full-scale step 1 ns or 3 ns after the sampling edge corrupts that conversion
-by 67 and 17 LSB (design review R8).
+The aperture delay is the time from the sampling edge to the top-plate and comparator-gate controls
+crossing half the supply, and the release is the same for the latest of the input, multiplexer and
+comparator signal switches. Both come from the hold bench (``benches/hold.sp``, extracted core), in
+which the logic's outputs reach the drivers with 1 ns edges, so they leave out the sequencer's own
+clock-to-output delay. The hold time is set at 5 ns: an input that steps full scale (+0.95 V to
+−0.95 V) 5 ns after the sampling edge moves the first residue by at most 0.5 LSB referred to the input,
+and the CI run gave 0.00 LSB at every corner.
+
+HOLD_TABLE
+
+The track after a conversion whose code clamped refreshes the CMFB every four cycles, as after reset,
+because a residue that rails pulls the shorted outputs and the CMFB gate below ground in the gaps of
+that conversion. The following conversion is correct and flagged valid. Inputs up to ±1.5 V
+differential, each inside the rails, give codes 1023 and 0 with overrange set.
 
 Electrical characteristics
 --------------------------
@@ -488,8 +505,7 @@ of commit d2bb268.
 Limitations and open items
 --------------------------
 
-The input must be held for one clock cycle after the sampling edge (see Timing). A multiplexed front
-end must therefore switch channels at least 50 ns after that edge.
+A multiplexed front end may switch channels 5 ns after the sampling edge (see Timing).
 
 The stability and noise block runs use the amplifier's schematic core, because they break its
 common-mode loop between the core and the CMFB, which the flat extraction does not allow. The drawn
@@ -504,11 +520,13 @@ noise off.
 Only the typical, slow and fast corners are judged in CI. The short benches were run once, on the
 schematic, at six crossings of process, supply, temperature and passives (``make crossings``, design
 notes, Corner crossings), and every row held. At ff, 1.98 V, 85 °C with high resistors and capacitors
-the settle bench's output common mode ends 74 mV below vcm, outside the ±10 mV over which the
-thresholds through the amplifier path are judged.
-At the fast corner with mismatch (``make review``, 10 samples, schematic amplifier, drawn array) the
-DC error stayed within 0.60 to 1.16 LSB, but the output common mode at the sub-ADC's sampling instants
-reached 27.5 mV from vcm, and six of the ten samples exceeded ±10 mV.
+the settle bench's output common mode ends 74 mV below vcm, which comes from that bench's warm-up at the
+crossing's low bias and not from the amplifier. At the fast corner with mismatch (``make review``, 10
+samples, schematic amplifier, drawn array) the DC error stayed within 0.60 to 1.16 LSB, and the output
+common mode at the sub-ADC's sampling instants reached 27.5 mV from vcm. The common-mode amplifier's
+mirror mismatch gives a standard deviation of about 7 mV there (design notes, Output common mode spread
+by mismatch). The thresholds through the amplifier path are judged at output common modes of 0.70 and
+0.85 V, which take in both cases.
 
 CI does not meet its own budget of 180 core-minutes (see the README, Run time), and one converter run
 at one corner takes more than its target of 20 minutes on one thread. Both stand in

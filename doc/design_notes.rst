@@ -179,7 +179,39 @@ Sequencer and converter
 d_cosim output ports wider than 32 bits
    With the sequencer's 78 outputs in one vector, ngspice hung from the first time step (33 to 63
    bits) or received wrong bits (64). The d_cosim wrapper, ``rtl/biera_cosim.sv``, splits the outputs
-   into three ports of 26 bits.
+   into three ports of 26 or 27 bits.
+
+Input held for a whole cycle after the sampling edge
+   The bottom plates of A, the multiplexer's input switches and the comparators' signal switches stayed
+   on the input until cycle 51, one cycle after the top plates and comparator gates opened. When the
+   input moved in that cycle, the floating top plates of A followed it down to where the summing-node
+   switches conduct, and the sample lost charge. The hold bench on the earlier circuit (typical corner,
+   input stepped from +0.95 V to −0.95 V 5 ns after the sampling edge) gave a first residue 18.5 LSB
+   below that of the held copy, referred to the input. The three controls now open on the sampling edge
+   itself, and each driver releases its switches through two delay cells and a NOR gate, as the
+   feedback switches already did, so that they open about 1 to 2 ns after the top plates. The same bench
+   now gives 0.00 LSB at the three corners, with the input switches through half the supply 4.5 ns
+   after the edge at the slow corner. The comparators' own sample was never at risk, because their gate
+   charge is fixed when the gate switches open and the bottom plates go to the taps before the strobe
+   (0.12 mV on the earlier circuit).
+
+Overrange leaves the output common mode 200 mV low
+   With +1.5 V at the input the first residue rails (outp at 1.6 V, outn at 1 mV). At cycle 67 the
+   output short and the gap share close, and the first stage still holds its railed differential on
+   its Miller and second-stage gate capacitances (o1b at 1.15 V against 0.47 V in normal operation), so
+   the second stage's NMOS on the outn side pulls both shorted outputs to 30 mV. The sense capacitors
+   carry that drop onto the CMFB gate, which goes to −0.49 V, where the junctions of its switches
+   conduct and take charge off the sense and reference plates. The overrange bench (typical corner,
+   extracted core) shows it: the next conversion's first residue was still right (−0.003 LSB against
+   the run without the overrange), but its output common mode was 200 mV low. Resetting the amplifier
+   inputs in the gap shares, tried first, made the input differential zero (0.18 V to 0.1 mV) but left
+   the output common mode in the share at −0.78 V and the next conversion's at −199.8 mV, because the
+   first stage's outputs keep their differential with equal inputs. The sequencer now flags a clamped
+   code as overrange and refreshes the CMFB every four cycles through the next track, as after reset,
+   which restores the held charge before the next sampling instant. The same bench then gives −0.05 LSB
+   and −1.9 mV at typical. The CMFB gate still goes below ground during the clamped conversion itself.
+   Equalising the first-stage outputs while the output short is closed would remove that, but it needs
+   a switch inside the drawn amplifier, and it is not done.
 
 First conversion after reset is wrong
    At zero input the first conversion after reset gave codes 452 and 571 in two runs, and the second
@@ -324,6 +356,31 @@ Reset between the gain bench's conversions
    edges cost about 33 points a cycle, two thirds of the run's 7,744 points (slow corner, sample 1).
    The three conversions now run back to back after one reset, which cut a sample from 8.2 to 7.0 min
    of wall time with seven other simulations sharing the machine.
+
+Two converter copies under one sequencer
+   A deck with two instances of the sequencer under d_cosim stopped with "This VVP simulation has
+   already run and can not be reused", because Icarus runs one simulation a process. The hold bench
+   drives its held and stepped copies from one sequencer, decided by the held copy, so that both
+   amplify with the same DAC level. The overrange bench needs each copy's own decisions, so it runs
+   its two decks as separate simulations from a command bench, one thread each.
+
+Two conversions in the gain bench
+   Taking array A's slope from two conversions and array B's from the same two would save a third of
+   the gain bench, but the second decisions must then differ (one and six comparators) to keep both
+   outputs at ±0.8 V, and B's slope took in the difference of two DAC levels as well. At the slow
+   corner B's gain came out as 1.035, the ratio of the outputs rather than of the inputs. A slope that
+   subtracted the nominal DAC levels would take in their mismatch instead, and 1.5 mV of level error
+   over B's input step of 0.28 V is 0.5 % of gain, so the bench keeps its three conversions.
+
+Strobes in the gain bench
+   A profile of one gain sample at the slow corner (6,573 accepted points, 687 s of analysis with
+   other runs sharing the machine) put 1,763 points in the fast-refresh track of the first conversion
+   and about 280 in each gap of four or five cycles, against about 15 a cycle while an array
+   amplifies. The comparators' regeneration at each strobe was a fifth of every gap. The sub-ADC's
+   latches are back in reset before each amplify window, so its load on the amplifier does not depend
+   on the strobe, and the gain bench now holds the strobe low. The same sample then took 5,767 points
+   and 601 s, with array A's outputs unchanged within 1 µV and array B's within 16 µV (gain 5.68788
+   against 5.68795).
 
 Simulator settings that do not shorten the runs
    On the first 82 cycles of the gain bench at the slow corner, a larger iteration limit and a larger

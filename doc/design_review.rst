@@ -92,7 +92,7 @@ is listed in ``signoff/pending``.
        until the next edge, so a full-scale step pushes the floating top plate of one side to about
        −0.3 V, where its switch junctions conduct and the held charge leaks. Arrays and comparators
        still open on the same edge, as the finding asked. The input must hold its value until the
-       bottom plates leave it, one clock cycle after the sampling edge, which the README states.
+       bottom plates leave it, one clock cycle after the sampling edge. B1 below shortens that to 5 ns.
    * - R9
      - The tracking array joined the output with its bottom plates at the last DAC levels, a kick of up
        to 0.63 V and 164 ns of slewing.
@@ -232,3 +232,90 @@ slow and fast corners. Every block did its job. These findings carried repairs.
        3 LSB, all within the 2 LSB row. The worst output common mode at the sub-ADC's sampling instants
        was −5.7 to 27.5 mV, and six of the ten samples put it outside the ±10 mV that the nominal row
        holds and the thresholds row at output common mode covers.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The design that first met every row of the specification was read block by block, CI was run again on
+a clean clone, and three readers worked concrete cases: one on the circuits, one on the figures, one as
+an integrator. The findings below concern the converter's interface. Each figure names its run and
+netlist. The hold, overrange and output-common-mode runs are schematic except for the drawn amplifier
+and array, which are extracted, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The bottom plates of A, the multiplexer's input switches and the comparators' signal switches
+       stayed on the input through cycle 50, one cycle after the top plates and comparator gates
+       opened. A front end that changes channel just after the sampling edge pushed a floating top
+       plate to about −0.3 V, where its switch conducts: 67.4 and 17.4 LSB of DC error with steps 1 ns
+       and 3 ns after the edge. The hold bench on that circuit (typical) gave −18.5 LSB with the step
+       5 ns after the edge.
+     - serious
+     - The three controls open on the sampling edge, and their drivers release them through two delay
+       cells and a NOR gate, 1.3 to 1.9 ns after the top plates (design notes, Input held for a whole
+       cycle after the sampling edge).
+     - The hold bench, with the input stepped from +0.95 V to −0.95 V 5 ns after the sampling edge,
+       and the project row ``hold_time`` (±0.5 LSB) at every corner: 0.00 LSB at typical, slow and fast
+       in ``signoff sim`` runs. Aperture delay 2.30, 2.62 and 2.14 ns and input release 3.64, 4.48 and
+       3.05 ns after the edge at typical, slow and fast. Its measurement has a known-answer deck,
+       ``tests/test_hold_bench.py``. ``make review`` with every input of the convert bench stepped
+       after the edge that samples it (typical, schematic amplifier, drawn array) gave 0.60 LSB of DC
+       error at 3, 5 and 10 ns, as with the input held, and 56.4 LSB at 1 ns, a step that comes before
+       the top plates open.
+   * - B2
+     - An input of +1.5 V rails the first residue. When the output short and the gap share close at
+       cycle 67, the first stage still holds its railed differential, the second stage pulls both
+       shorted outputs to 30 mV, and the CMFB gate follows them to −0.49 V, where the junctions of its
+       switches take charge off the held plates. The overrange bench on that circuit (typical) gave the
+       next conversion's output common mode 200 mV low, and its first residue −0.003 LSB off.
+     - serious
+     - Resetting the amplifier inputs in the gap shares, as proposed, made the input differential zero
+       but left the next conversion's output common mode 199.8 mV low, because the first stage's
+       outputs keep their differential. The sequencer now flags a clamped code on the new output
+       overrange, and the track after it refreshes the CMFB every four cycles, as after reset. The
+       CMFB gate still goes below ground inside the clamped conversion. Equalising the first-stage
+       outputs needs a switch in the drawn amplifier and is not done.
+     - The overrange bench (+1.5 V, then 0.2 V, against 0.2 V twice) and the project rows
+       ``overrange_recovery`` (±0.5 LSB) and ``overrange_common_mode`` (±5 mV) at every corner:
+       −0.055, −0.074 and −0.024 LSB and −1.9, −1.9 and −2.6 mV at typical, slow and fast
+       (``signoff sim``). Known-answer deck ``tests/test_overrange_bench.py``; the logic bench checks
+       the flag on every case and the fast refresh after the clamped one. ``make review`` converts
+       +1.5, −1.5, +1.2 and −1.2 V, twice each, every one followed by a small input (±0.05 to ±0.3 V),
+       at typical and fast (schematic amplifier, drawn array): every overrange input gave 1023 or 0
+       with overrange set, and each of the eight small inputs gave the same code as in the run with
+       zero in place of the overrange inputs (563, 461, 665, 359, 409, 615, 537 and 487 at both
+       corners).
+   * - B8
+     - The settle bench ended 74 mV below vcm at ff, 1.98 V, R and C high, and with mismatch the
+       output common mode at the sub-ADC's sampling instants reached 27.5 mV at the fast corner,
+       outside the ±10 mV over which the thresholds through the amplifier path were judged.
+     - minor
+     - The first comes from the settle bench's own warm-up at the crossing with the lowest bias, not
+       from the amplifier. The second is the common-mode amplifier's mirror mismatch divided by its
+       45 µS, 6.7 mV of standard deviation at fast (design notes, Output common mode 74 mV low in the
+       settle bench, and Output common mode spread by mismatch). The amplifier is kept, and the
+       thresholds row through the amplifier path is judged at 0.70 and 0.85 V.
+     - ``thresholds_output_cm`` at the slow corner, schematic: 4.5 mV at 0.70 V and 3.5 mV at 0.85 V
+       (``signoff sim``, 30 mV limit). Settle bench at fast with mismatch seeds 1 to 10, schematic:
+       −9.3 to +24.2 mV, each sample within 0.4 mV of the sum of its device sensitivities.
+   * - B9
+     - No run ramped the supply and then released reset, so the first valid code after power-up was
+       not shown.
+     - minor
+     - None needed: the first valid code is right.
+     - ``make powerup`` (slow corner, 1.62 V, 0 °C): supply, references and input ramped from 0 over
+       10 µs, reset released at the end of the ramp, drawn amplifier and array extracted. At inputs 0,
+       +0.95 and −0.95 V the codes of conversions 1 and 2 were 512 and 512, 999 and 999, 25 and 25,
+       the same as the same deck on a steady supply, and the output common mode at the sub-ADC's
+       sampling instants of conversion 1 was 2.4 to 5.1 mV from vcm (2.3 to 5.0 mV on the steady
+       supply). The bias current reached 90 % of its 4.29 µA at 8.06 µs, before the release. After a
+       1 µs ramp, reset is released with the bias at 8 % of its current, and conversions 1 and 2 still
+       gave the same codes.

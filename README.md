@@ -80,6 +80,7 @@ The pictures are made from the built GDS by `scripts/layout_png.py`.
 | phase controls | out | switch groups of the arrays, the amplifier, the multiplexer and the comparators |
 | code[9:0] | out | output code, 512 at zero input |
 | code_valid | out | high for one cycle when code holds a new conversion |
+| overrange | out | high with code_valid when that conversion's code was clamped at 0 or 1023 |
 | estimate[15:0] | out | V̂ before rounding, 2^−14 V a step |
 
 | Event | Clock edge |
@@ -89,9 +90,8 @@ The pictures are made from the built GDS by `scripts/layout_png.py`.
 | code and code_valid of conversion n | 100·(n + 1), latency 50 cycles |
 | first code_valid after reset | edge 200, for conversion 1; conversion 0 is a warm-up for the CMFB and is never flagged valid |
 
-The input must hold its value for one clock cycle after the sampling edge, until the bottom plates
-leave it. A full-scale step 1 ns or 3 ns after that edge corrupts the conversion (see R8 in
-`doc/design_review.rst`).
+The input must hold its value for 5 ns after the sampling edge. The top plates and comparator gates
+open on that edge, and the input switches are released a few ns later by their drivers.
 
 ## Results
 
@@ -218,7 +218,8 @@ means that every failing item is on the pending list, `signoff/pending`, with it
 | `make flow` | the OpenROAD flow of biera_ctrl to detailed route, with its slack and violations |
 | `make model-records` | the model's INL and DNL over all codes and its ENOB against amplitude at each corner, from the last sign-off run's block runs, into records/model.md and the model plots |
 | `make crossings` | the short benches at the six crossings of process, supply, temperature and passives |
-| `make review` | the converter runs of the design review: input common mode, late input step, fast corner with mismatch |
+| `make review` | the converter runs of the design review: input common mode, late input step, fast corner with mismatch, overrange inputs |
+| `make powerup` | the converter at the slow corner from a 10 µs supply ramp with reset released at its end |
 | `signoff sim signoff/biera.toml BENCH --corner typical` | one bench at one corner while designing |
 
 CI runs `.ci/run`, which installs its packages, builds from source and runs `make test`.
