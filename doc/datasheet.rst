@@ -174,7 +174,30 @@ clock-to-output delay. The hold time is set at 5 ns: an input that steps full sc
 −0.95 V) 5 ns after the sampling edge moves the first residue by at most 0.5 LSB referred to the input,
 and the CI run gave 0.00 LSB at every corner.
 
-HOLD_TABLE
+.. list-table:: Sampling switches after the sampling edge (hold bench, CI run of commit 34d0b19)
+   :header-rows: 1
+   :widths: 55 15 15 15
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Aperture delay, top plates and comparator gates through half the supply
+     - 2.30 ns
+     - 2.62 ns
+     - 2.14 ns
+   * - Release of the input, multiplexer and comparator signal switches
+     - 3.68 ns
+     - 4.53 ns
+     - 3.08 ns
+   * - First residue with the input stepped 5 ns after the edge, less held (limit ±0.5 LSB)
+     - 0.00 LSB
+     - 0.00 LSB
+     - 0.00 LSB
+   * - Comparator 6's sample with the same step, less held, referred to the input
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
 
 The track after a conversion whose code clamped refreshes the CMFB every four cycles, as after reset,
 because a residue that rails pulls the shorted outputs and the CMFB gate below ground in the gaps of
@@ -184,7 +207,7 @@ differential, each inside the rails, give codes 1023 and 0 with overrange set.
 Electrical characteristics
 --------------------------
 
-All figures in this section come from the CI run of commit d2bb268 (a whole ``.ci/run`` in a clean
+All figures in this section come from the CI run of commit 34d0b19 (a whole ``.ci/run`` in a clean
 clone, SIGNOFF PASS on both configurations). The netlist column says what was simulated: "extracted
 core" means the drawn amplifier and capacitor array from their C-only extraction with every other
 block from its schematic; "amplifier schematic" means the amplifier's schematic core with the extracted
@@ -228,13 +251,13 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
      - extracted core
    * - ENOB, 0.98 V peak sine
      - ≥ 9.0 bits
-     - 9.640
+     - 9.641
      - 9.656
      - 9.624
      - model
    * - SINAD, 0.98 V peak sine
      - 
-     - 59.62 dB
+     - 59.63 dB
      - 59.72 dB
      - 59.53 dB
      - model
@@ -252,15 +275,15 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
      - model
    * - Power, supply and references
      - ≤ 500 µW at typical
-     - 267.5 µW
-     - 198.0 µW
-     - 400.4 µW
+     - 267.6 µW
+     - 198.8 µW
+     - 400.6 µW
      - extracted core
    * - Residue amplifier settling to 0.05 % of a 1 V step
      - ≤ 400 ns
-     - 237.7 ns
+     - 237.6 ns
      - 312.7 ns
-     - 180.3 ns
+     - 180.0 ns
      - extracted core
    * - Differential phase margin, amplify phase
      - ≥ 60°
@@ -289,7 +312,7 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
    * - Residue gain, worse of arrays A and B
      - 5.6715 to 5.7285
      - 
-     - 5.6867 (−0.23 %)
+     - 5.6873 (−0.22 %)
      - 
      - extracted core, 30 samples
    * - Residue amplifier output offset
@@ -307,14 +330,32 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
    * - Sub-ADC threshold error
      - ≤ 30 mV
      - 
-     - 9.5 mV
+     - 15.5 mV
      - 
      - schematic, 30 samples
    * - Output common mode less vcm at the sub-ADC's sampling instants
      - ±10 mV
-     - 1.4 mV
-     - 4.5 mV
-     - −0.7 mV
+     - 1.8 mV
+     - 4.8 mV
+     - −0.6 mV
+     - extracted core
+   * - Hold: first residue with a full-scale step 5 ns after the sampling edge, less held
+     - ±0.5 LSB
+     - 0.00 LSB
+     - 0.00 LSB
+     - 0.00 LSB
+     - extracted core
+   * - Overrange: first residue of a 0.2 V conversion after a +1.5 V one, less without it
+     - ±0.5 LSB
+     - −0.055 LSB
+     - −0.074 LSB
+     - −0.024 LSB
+     - extracted core
+   * - Overrange: output common mode at that residue, less without it
+     - ±5 mV
+     - −1.9 mV
+     - −1.9 mV
+     - −2.6 mV
      - extracted core
    * - Amplifier noise, input-referred, 1 Hz to 1 GHz (estimate)
      - 
@@ -330,13 +371,13 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
      - bias schematic
 
 The residue gain stays within the 0.25 % stretch window too (5.68575 at least). The stretch is thin at
-the slow corner, where the worst sample is 1.2 × 10⁻³ above the window's lower end.
+the slow corner, where the worst sample is 1.6 × 10⁻³ above the window's lower end.
 
 Power
 -----
 
 Power at the typical corner, averaged over every judged conversion of the convert bench (CI run of
-commit d2bb268, extracted core):
+commit 34d0b19, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +386,7 @@ commit d2bb268, extracted core):
    * - Source
      - Power
    * - vdd: amplifier, bias, comparators, switch drivers
-     - 235.9 µW
+     - 236.0 µW
    * - vladp, ladder (vladn sinks 8.9 µW, not credited)
      - 31.1 µW
    * - vrefp and vrefn, DAC charge
@@ -353,10 +394,10 @@ commit d2bb268, extracted core):
    * - vcm and vcmi
      - below 0.01 µW
    * - Total
-     - 267.5 µW
+     - 267.6 µW
 
 The sequencer runs under d_cosim in the converter benches and draws nothing there, so its power is not
-included. At the slow and fast corners the total is 198.0 and 400.4 µW.
+included. At the slow and fast corners the total is 198.8 and 400.6 µW.
 
 Model
 -----
@@ -403,7 +444,7 @@ noise drawn with a fixed seed, NAD the rms of the fit residual and ENOB = log2(F
 FSR = 2 V. The sine stops 20 mV short of full scale, because the offset budget would otherwise clip a
 ±1 V sine at codes 0 and 1023 (design review R7).
 
-The parameters of the CI run of commit d2bb268, as the convert bench printed them:
+The parameters of the CI run of commit 34d0b19, as the convert bench printed them:
 
 .. list-table::
    :header-rows: 1
@@ -430,9 +471,9 @@ The parameters of the CI run of commit d2bb268, as the convert bench printed the
      - 0.134
      - 0.129
    * - settling error at the sampling edge
-     - −0.5 ppm
-     - −0.2 ppm
      - −0.4 ppm
+     - −0.1 ppm
+     - −0.1 ppm
    * - thresholds, worst error
      - 2.5 mV
      - 3.5 mV
@@ -456,13 +497,14 @@ Logic implementation
 biera_ctrl is placed and routed by the PDK's stock OpenROAD flow on sky130hd (``flow/``, one
 script, ``make flow``) with a 50 ns clock, the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V)
 Liberty corners timed together and a 5 % derate. Outputs are constrained to be valid 5 ns after the
-edge into 50 fF, and the decisions arrive 10 ns after the edge. In the CI run of commit d2bb268 it routed
-in 1,162 cells (285 taps, 112 flip-flops), 9,696 µm² of cells on a 23,673 µm² die, with a worst setup
-slack of 1.922 ns, a worst hold slack of 0.093 ns and no detailed-route violation.
+edge into 50 fF, and the decisions arrive 10 ns after the edge. In the CI run of commit 34d0b19 it routed
+in 1,196 cells (280 taps, 113 flip-flops), 10,110 µm² of cells on a 23,372 µm² die, with a worst setup
+slack of 1.787 ns, a worst hold slack of 0.098 ns and no detailed-route violation.
 
 The self-checking logic bench (``tests/tb_logic.sv``) feeds the sequencer the model's decisions for 67
-inputs, 64 of them drawn with a fixed seed, and checks every code and estimate and every switch output
-against the cycle schedule, cycle by cycle, including that no make and break of one node share an edge.
+inputs, 64 of them drawn with a fixed seed, and checks every code, estimate and overrange flag and every
+switch output against the cycle schedule, cycle by cycle, including the fast CMFB refresh after a
+clamped code and that no make and break of one node share an edge.
 The reset test (``tests/tb_reset.sv``) asserts rst_n at the start, at cycles 60 and 85 and between
 conversions, and fails on any unknown output bit at any clock edge. Both pass in the CI run.
 
@@ -470,7 +512,7 @@ Curves
 ------
 
 The curves are made by ``scripts/datasheet_plots.py`` and ``scripts/model_plots.py`` from the CI run
-of commit d2bb268.
+of commit 34d0b19.
 
 .. figure:: img/settle.png
 

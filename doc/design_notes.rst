@@ -161,6 +161,15 @@ Hysteresis from the SR latch
    previous decision by about 8 mV at comparator 3. Two inverters now sit between each StrongARM
    output and the latch.
 
+New mismatch draws in the sub-ADC
+   In the CI run of commit 34d0b19 the thresholds row's worst sample was 15.5 mV (slow, sample 23,
+   comparator 6) against 9.5 mV before. The sub-ADC netlist gained its release delay cells and two NOR
+   gates ahead of the comparators, and a fixed-seed sample draws each device's mismatch in netlist
+   order, so every sample is a new draw of the comparators. The same circuit with the delay cells listed
+   after the comparators gave 3.5 to 9.5 mV over its 30 samples (``signoff sim``, slow, schematic), and
+   comparator 6 within −6.5 to 3.5 mV. The netlist is kept in its first order, and 15.5 mV stays within
+   the 18 mV that the threshold budget gives the comparators' offset.
+
 Kickback through shared taps
    Each tap carries the p side of one comparator and the n side of another. Comparators whose gates
    sit far from vcm kick the taps unequally, which squeezed the thresholds toward the centre by up to
@@ -208,8 +217,8 @@ Overrange leaves the output common mode 200 mV low
    the output common mode in the share at −0.78 V and the next conversion's at −199.8 mV, because the
    first stage's outputs keep their differential with equal inputs. The sequencer now flags a clamped
    code as overrange and refreshes the CMFB every four cycles through the next track, as after reset,
-   which restores the held charge before the next sampling instant. The same bench then gives −0.05 LSB
-   and −1.9 mV at typical. The CMFB gate still goes below ground during the clamped conversion itself.
+   which restores the held charge before the next sampling instant. The same bench then gives −0.055,
+   −0.074 and −0.024 LSB and −1.9, −1.9 and −2.6 mV at typical, slow and fast. The CMFB gate still goes below ground during the clamped conversion itself.
    Equalising the first-stage outputs while the output short is closed would remove that, but it needs
    a switch inside the drawn amplifier, and it is not done.
 

@@ -260,16 +260,16 @@ and array, which are extracted, unless the row says otherwise.
        5 ns after the edge.
      - serious
      - The three controls open on the sampling edge, and their drivers release them through two delay
-       cells and a NOR gate, 1.3 to 1.9 ns after the top plates (design notes, Input held for a whole
+       cells and a NOR gate, 0.9 to 1.9 ns after the top plates (design notes, Input held for a whole
        cycle after the sampling edge).
      - The hold bench, with the input stepped from +0.95 V to −0.95 V 5 ns after the sampling edge,
        and the project row ``hold_time`` (±0.5 LSB) at every corner: 0.00 LSB at typical, slow and fast
-       in ``signoff sim`` runs. Aperture delay 2.30, 2.62 and 2.14 ns and input release 3.64, 4.48 and
-       3.05 ns after the edge at typical, slow and fast. Its measurement has a known-answer deck,
+       in the CI run of commit 34d0b19. Aperture delay 2.30, 2.62 and 2.14 ns and input release 3.68,
+       4.53 and 3.08 ns after the edge at typical, slow and fast. Its measurement has a known-answer deck,
        ``tests/test_hold_bench.py``. ``make review`` with every input of the convert bench stepped
-       after the edge that samples it (typical, schematic amplifier, drawn array) gave 0.60 LSB of DC
-       error at 3, 5 and 10 ns, as with the input held, and 56.4 LSB at 1 ns, a step that comes before
-       the top plates open.
+       after the edge that samples it (commit fcad448, typical, schematic amplifier, drawn array) gave
+       0.60 LSB of DC error at 3, 5 and 10 ns, as with the input held, and 56.4 LSB at 1 ns, a step
+       that comes before the top plates open.
    * - B2
      - An input of +1.5 V rails the first residue. When the output short and the gap share close at
        cycle 67, the first stage still holds its railed differential, the second stage pulls both
@@ -285,11 +285,11 @@ and array, which are extracted, unless the row says otherwise.
        outputs needs a switch in the drawn amplifier and is not done.
      - The overrange bench (+1.5 V, then 0.2 V, against 0.2 V twice) and the project rows
        ``overrange_recovery`` (±0.5 LSB) and ``overrange_common_mode`` (±5 mV) at every corner:
-       −0.055, −0.074 and −0.024 LSB and −1.9, −1.9 and −2.6 mV at typical, slow and fast
-       (``signoff sim``). Known-answer deck ``tests/test_overrange_bench.py``; the logic bench checks
+       −0.055, −0.074 and −0.024 LSB and −1.9, −1.9 and −2.6 mV at typical, slow and fast in the CI
+       run of commit 34d0b19. Known-answer deck ``tests/test_overrange_bench.py``; the logic bench checks
        the flag on every case and the fast refresh after the clamped one. ``make review`` converts
        +1.5, −1.5, +1.2 and −1.2 V, twice each, every one followed by a small input (±0.05 to ±0.3 V),
-       at typical and fast (schematic amplifier, drawn array): every overrange input gave 1023 or 0
+       at typical and fast (commit fcad448, schematic amplifier, drawn array): every overrange input gave 1023 or 0
        with overrange set, and each of the eight small inputs gave the same code as in the run with
        zero in place of the overrange inputs (563, 461, 665, 359, 409, 615, 537 and 487 at both
        corners).
@@ -304,14 +304,14 @@ and array, which are extracted, unless the row says otherwise.
        settle bench, and Output common mode spread by mismatch). The amplifier is kept, and the
        thresholds row through the amplifier path is judged at 0.70 and 0.85 V.
      - ``thresholds_output_cm`` at the slow corner, schematic: 4.5 mV at 0.70 V and 3.5 mV at 0.85 V
-       (``signoff sim``, 30 mV limit). Settle bench at fast with mismatch seeds 1 to 10, schematic:
+       in the CI run of commit 34d0b19 (30 mV limit). Settle bench at fast with mismatch seeds 1 to 10, schematic:
        −9.3 to +24.2 mV, each sample within 0.4 mV of the sum of its device sensitivities.
    * - B9
      - No run ramped the supply and then released reset, so the first valid code after power-up was
        not shown.
      - minor
      - None needed: the first valid code is right.
-     - ``make powerup`` (slow corner, 1.62 V, 0 °C): supply, references and input ramped from 0 over
+     - ``make powerup`` (commit fcad448, slow corner, 1.62 V, 0 °C): supply, references and input ramped from 0 over
        10 µs, reset released at the end of the ramp, drawn amplifier and array extracted. At inputs 0,
        +0.95 and −0.95 V the codes of conversions 1 and 2 were 512 and 512, 999 and 999, 25 and 25,
        the same as the same deck on a steady supply, and the output common mode at the sub-ADC's

@@ -91,11 +91,14 @@ The pictures are made from the built GDS by `scripts/layout_png.py`.
 | first code_valid after reset | edge 200, for conversion 1; conversion 0 is a warm-up for the CMFB and is never flagged valid |
 
 The input must hold its value for 5 ns after the sampling edge. The top plates and comparator gates
-open on that edge, and the input switches are released a few ns later by their drivers.
+open on that edge, and the input switches are released a few ns later by their drivers. An input of up
+to ±1.5 V differential, each side inside the rails, gives code 1023 or 0 with overrange set, and the
+track after a clamped code refreshes the CMFB every four cycles, as after reset, so the next code is
+valid.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a clean clone of commit d2bb268, with an
+Every figure below comes from one whole run of `.ci/run` in a clean clone of commit 34d0b19, with an
 empty HOME and a read-only copy of the shared documents beside it. It ran `signoff run` on
 signoff/biera_core.toml and on signoff/biera.toml, and both ended SIGNOFF PASS. Benches that use
 biera_ota or biera_caparray simulate their extraction (C only), except the stability bench and the
@@ -107,24 +110,27 @@ mismatch draws.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Settling to 0.05 % of a 1 V step | ≤ 400 ns | 237.7 ns | 312.7 ns | 180.3 ns | extracted core | met |
+| Settling to 0.05 % of a 1 V step | ≤ 400 ns | 237.6 ns | 312.7 ns | 180.0 ns | extracted core | met |
 | Differential phase margin | ≥ 60° | 70.9° | 71.3° | 70.4° | amplifier schematic, extracted array | met |
 | Common-mode phase margin | ≥ 45° | 63.7° | 65.5° | 62.4° | amplifier schematic, extracted array | met |
 | Bias start-up | ≤ 10 µs | 1.27 µs | 1.41 µs | 1.19 µs | bias schematic, extracted amplifier | met |
-| Residue gain, worse of arrays A and B, 30 samples | 5.70 ± 0.5 % | | 5.6867 (−0.23 %) | | extracted core, real sub-ADC load | met, and the 0.25 % stretch row too |
+| Residue gain, worse of arrays A and B, 30 samples | 5.70 ± 0.5 % | | 5.6873 (−0.22 %) | | extracted core, real sub-ADC load | met, and the 0.25 % stretch row too |
 | Residue amplifier output offset, 30 samples (project row) | ±30 mV | | −21.1 mV worst | | extracted core | met |
-| Sub-ADC threshold error, 30 samples | ≤ 30 mV | | 9.5 mV | | schematic | met |
+| Sub-ADC threshold error, 30 samples | ≤ 30 mV | | 15.5 mV | | schematic | met |
 | Threshold error at input common mode 0.75 and 0.85 V (project row) | ≤ 30 mV | | 3.5 mV, nominal | | schematic | met |
-| Threshold error at output common mode 0.80 ± 0.01 V (project row) | ≤ 30 mV | | 3.5 mV, nominal | | schematic | met |
+| Threshold error at output common mode 0.70 and 0.85 V (project row) | ≤ 30 mV | | 4.5 mV, nominal | | schematic | met |
 | DC error of 16 inputs over ±0.95 V after the zero code | ≤ 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | extracted core | met |
 | Offset, code at zero input less 512 | reported | 0 LSB | 0 LSB | 0 LSB | extracted core | reported |
-| Output common mode less vcm at the sub-ADC's sampling instants (project row) | ±10 mV | 1.4 mV | 4.5 mV | −0.7 mV | extracted core | met |
-| Power, supply and references | ≤ 500 µW at typical | 267.5 µW | (198.0 µW) | (400.4 µW) | extracted core | met |
-| Model ENOB, 0.98 V sine, parameters from the block runs of the corner | ≥ 9.0 bits | 9.640 | 9.656 | 9.624 | model | met |
+| Output common mode less vcm at the sub-ADC's sampling instants (project row) | ±10 mV | 1.8 mV | 4.8 mV | −0.6 mV | extracted core | met |
+| Hold: first residue with the input stepped full scale 5 ns after the sampling edge, less held (project row) | ±0.5 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | extracted core | met |
+| Overrange: first residue of a 0.2 V conversion after a +1.5 V one, less without it (project row) | ±0.5 LSB | −0.055 LSB | −0.074 LSB | −0.024 LSB | extracted core | met |
+| Overrange: output common mode at that residue, less without it (project row) | ±5 mV | −1.9 mV | −1.9 mV | −2.6 mV | extracted core | met |
+| Power, supply and references | ≤ 500 µW at typical | 267.6 µW | (198.8 µW) | (400.6 µW) | extracted core | met |
+| Model ENOB, 0.98 V sine, parameters from the block runs of the corner | ≥ 9.0 bits | 9.641 | 9.656 | 9.624 | model | met |
 | Model against transistors, largest code difference over the 16 inputs and zero | ≤ 1 LSB | 0 | 0 | 0 | model and extracted core | met |
 | Logic bench, failed checks | 0 | 0 | | | RTL | met |
 | Reset test, outputs unknown after reset | 0 | 0 | | | RTL | met |
-| Routed sequencer, worst setup and hold slack over slow and fast Liberty with a 5 % derate | ≥ 0 ns | 1.922 ns, 0.093 ns | | | routed | met |
+| Routed sequencer, worst setup and hold slack over slow and fast Liberty with a 5 % derate | ≥ 0 ns | 1.787 ns, 0.098 ns | | | routed | met |
 | Routed sequencer, detailed-route violations | 0 | 0 | | | routed | met |
 
 The drawn core's own rows, from the same run, on the extracted cells:
@@ -153,36 +159,49 @@ against amplitude. Four planted faults are caught:
 Outside CI, `make review` on commit d2bb268 (schematic amplifier, drawn array) gave 0.60 to 1.16 LSB
 of DC error over 10 mismatch samples at the fast corner, and 0.87 LSB at input common mode 0.75 and
 0.85 V. With mismatch the output common mode at the sub-ADC's sampling instants reached 27.5 mV from
-vcm, past the ±10 mV that the nominal row holds, and it stands in `signoff/pending`. The late input step
-of design review R8 still fails (67.4 and 17.4 LSB), which is why the input must hold for one cycle
-after the sampling edge. `make crossings` held every row at the six crossings.
+vcm, inside the 0.70 to 0.85 V over which the thresholds through the amplifier path are now judged. On
+commit fcad448 the late input step of design review B1 gave 0.60 LSB with every input stepped 3, 5 and
+10 ns after its sampling edge, as with the input held, and 56.4 LSB at 1 ns, before the top plates
+open (typical corner). The overrange runs at typical and fast converted ±1.5 V and ±1.2 V to 1023 and
+0 with overrange set, and the small input after each gave the same code as without the overrange.
+`make powerup` on the same circuit (slow corner, 10 µs supply ramp, reset released at its end) gave the
+steady-supply codes 512, 999 and 25 for conversions 1 and 2 at inputs 0, +0.95 and −0.95 V.
+`make crossings` held every row at the six crossings on commit d2bb268. The circuit of fcad448 differs
+from the one that CI ran only by two 5 fF wire estimates in the sub-ADC.
 
-The sequencer routes on sky130hd in 1,162 cells (285 of them taps, 112 flip-flops) with 9,696 µm² of
-cells on a 23,673 µm² die. The flow took 9.9 minutes inside CI.
+The thresholds row's worst sample moved from 9.5 mV to 15.5 mV (sample 23, comparator 6). The
+sub-ADC netlist gained the release delay cells ahead of the comparators, and a fixed-seed sample draws
+its mismatch in netlist order, so every sample of this run is a new draw of the comparators (design
+notes, New mismatch draws in the sub-ADC). The sequencer routes on sky130hd in 1,196 cells (280 of them
+taps, 113 flip-flops) with 10,110 µm² of cells on a 23,372 µm² die. The flow took 8.6 minutes inside
+CI.
 
 ## Run time
 
-The whole of `.ci/run` on the clean clone took 2,773 s (46 min) of wall time on this 8-core machine
-with nothing else running, and 352 core-minutes of processor time summed over every process that it
-waited for (CI prints both). By bench, from each run's start and end:
+The whole of `.ci/run` on the clean clone of commit 34d0b19 took 2,166 s (36 min) of wall time on this
+8-core machine with nothing else running, and 278 core-minutes of processor time summed over every
+process that it waited for (CI prints both). By bench, from each run's start and end:
 
 | Bench | Runs | Minutes a run in CI | Core-minutes |
 |---|---|---|---|
-| gain | 30 | 5.1 to 6.3 | 168 |
-| convert (block runs, converter and model) | 3 | 36.3 to 36.9, of which the converter 29.5 to 29.7 | 110 |
-| thresholds | 34 | 0.9 to 1.6 | 43 |
-| settle | 3 | 4.3 to 5.1 | 14 |
-| flow | 1 | 9.9, on up to 8 threads | |
-| stability, startup, logic, and the faults' reruns | 13 | 0.2 to 0.5 | 6 |
-| core rows, DRC, LVS and extraction | | | about 2 |
+| gain | 30 | 2.9 to 6.2 | 123 |
+| convert (converter, and the block runs beside it on a second thread) | 3 | 26.2 to 26.5 | about 99 |
+| thresholds | 34 | 0.7 to 1.3 | 30 |
+| overrange (two decks on two threads) | 3 | 3.7 to 3.8 | 22 |
+| hold | 3 | 3.8 to 4.1 | 12 |
+| settle | 3 | 2.1 to 2.3 | 7 |
+| flow | 1 | 8.6, on up to 8 threads | |
+| stability, startup, logic, and the faults' reruns | 13 | 0.1 to 0.3 | 2 |
+| drawn core: its rows, DRC, LVS and extraction, beside the main run | | | about 3 |
 
-This is about twice the 180 core-minutes that would let CI finish within its 120 minutes on a 2-core
-machine, where it would take about three hours. The item stands in `signoff/pending`. The time goes
+The run is 6 minutes over its 30-minute aim, and 278 core-minutes would take about two and a half
+hours on a 2-core machine, past its 120 minutes, so the item stays in `signoff/pending`. The time goes
 into the transistor models: the converter holds 1,230 MOSFETs whose models carry a body-resistance
 network, and their evaluation takes three quarters of the processor time, about 7.6 ms a Newton
 iteration. The gain bench is the largest part, because each of its 30 samples runs three conversions of
 the whole analog top with the real sub-ADC as load, which is what the residue gain row and design
-review A2 ask for.
+review A2 ask for. The hold and overrange benches added about 34 core-minutes; the gain bench's held
+strobe took about 12 % off each of its samples, and the converter now runs beside its block runs.
 
 Attempts, each measured on one run:
 
@@ -195,6 +214,11 @@ Attempts, each measured on one run:
 | larger iteration limit, larger truncation tolerance | gain, first 82 cycles | no change in points or iterations |
 | Gear integration | gain, slow sample 1 | 30 % more points; dropped |
 | digital clock from d_osc instead of the sine clock | gain, first 82 cycles | no saving |
+| sub-ADC strobe held low, its latches in reset in every amplify window | gain, slow sample 1 | 6,573 to 5,767 points, 687 to 601 s of analysis with other runs sharing the machine, outputs within 16 µV; in use |
+| block runs on a second thread beside the converter | convert | the convert bench's wall time from 36 to about 27 min; in use |
+| two conversions instead of three | gain | array B's slope then spans two DAC levels (design notes, Two conversions in the gain bench); dropped |
+| 5 ns maximum step with 1 ns breakpoints through the settling window | settle, slow | 25 % less analysis time, settle_ns 0.6 ns longer; not used, the measurement changes |
+| 20 ns maximum step | thresholds, slow, nominal | no faster, and the comparators' errors moved by 1 mV; dropped |
 
 A profile of one gain sample at the slow corner (7,744 accepted and 2,319 rejected points, 37,192
 Newton iterations, 6,789 circuit equations) showed that two thirds of its points fell in the track

@@ -8,9 +8,9 @@ The model converts a ramp of 2097152 points over ±1.05 V with noise off, and th
 
 | Corner | Parameters (SHA-256) | Worst INL (LSB) | Worst DNL (LSB) | Missing codes |
 |---|---|---|---|---|
-| typical | aa64664e1e81 | -0.715 | -0.536 | 0 |
-| slow | 59bbd98d41bc | -0.697 | -0.445 | 0 |
-| fast | 3d71a8371c42 | -0.737 | -0.566 | 0 |
+| typical | 54c1ce89ea9c | -0.715 | -0.536 | 0 |
+| slow | ad457b144d5e | -0.697 | -0.445 | 0 |
+| fast | d15d2c755b8d | -0.737 | -0.566 | 0 |
 
 ## ENOB against amplitude
 
