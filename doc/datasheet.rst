@@ -141,9 +141,10 @@ A conversion takes 100 cycles of the 20 MHz clock. Array A tracks the input from
 The sampling instant is the rising edge of cycle 50, on which the top plates of A and the comparator
 gates open together. The bottom plates of A, the multiplexer's input switches and the comparators'
 signal switches are switched off on the same edge, but their drivers release them through two delay
-cells, about 1 to 2 ns after the top plates, so the input must hold only until then. The first decision is registered at cycle 54 and the residue is amplified on A
-from 55 to 65, sampled by B and the sub-ADC at 65, amplified on B from 70 to 80, sampled at 80,
-amplified on A from 85 to 95, and decided for the last time at 99. Each amplification has 500 ns from
+cells, about 1 to 2 ns after the top plates, so the input must hold only until then. The first
+decision is registered at cycle 54 and the residue is amplified on A from 55 to 65, sampled by B and
+the sub-ADC at 65, amplified on B from 70 to 80, sampled at 80, amplified on A from 85 to 95, and
+decided for the last time at 99. Each amplification has 500 ns from
 its first edge to the edge that samples it. The CMFB is refreshed only in the gap cycles between
 amplifications.
 

@@ -35,7 +35,7 @@ is listed in ``signoff/pending``.
      - Switched-capacitor comparator input: the signal is sampled with the gate at vcm, then the
        capacitor moves to the ladder tap, and the latch sees the difference at a fixed common mode.
      - Thresholds bench at the slow corner, 30 samples, and the project rows at input common mode
-       0.75 and 0.85 V and amplifier-output common mode 0.79 and 0.81 V, slow corner, nominal only (no
+       0.75 and 0.85 V and amplifier-output common mode 0.70 and 0.85 V, slow corner, nominal only (no
        mismatch draws, to keep CI short). ``make review`` converts at input common mode 0.75 and 0.85 V:
        0.87 LSB of DC error at both, offset 0, typical corner, schematic amplifier, drawn array (run
        again on commit d2bb268 with the same figures).
@@ -201,7 +201,7 @@ slow and fast corners. Every block did its job. These findings carried repairs.
        corners.
      - The convert bench prints ``out_cm_error_mv``, the worst output common mode less vcm where the
        sub-ADC samples the residues, and the project row ``output_common_mode`` holds it within
-       ±10 mV at every corner, the range that the thresholds row at output common mode covers.
+       ±10 mV at every corner. The thresholds row at output common mode covers 0.70 to 0.85 V (B8).
    * - A5
      - The first conversion after reset gave codes 452 and 571 at zero input, with the cause recorded
        only as likely.
@@ -231,7 +231,7 @@ slow and fast corners. Every block did its job. These findings carried repairs.
        no device bypass) gave 0.60 to 1.16 LSB of DC error over its 10 samples and offsets of −2 to
        3 LSB, all within the 2 LSB row. The worst output common mode at the sub-ADC's sampling instants
        was −5.7 to 27.5 mV, and six of the ten samples put it outside the ±10 mV that the nominal row
-       holds and the thresholds row at output common mode covers.
+       holds, inside the 0.70 to 0.85 V that the thresholds row at output common mode now covers (B8).
 
 Review of the drawn core, the model and the logic
 -------------------------------------------------
