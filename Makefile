@@ -51,10 +51,12 @@ signoff: rtl layout
 crossings: rtl
 	$(SIGNOFF) run records/crossings.toml -j $(JOBS)
 
-# converter runs of the design review at input common mode, late input step, fast mismatch and overrange
+# converter runs of the design review at input common mode, late input step, fast mismatch and overrange,
+# and the model beside the converter in mismatch samples at the slow corner
 review: rtl layout
 	$(SIGNOFF) run records/review.toml -j $(JOBS)
 	$(SIGNOFF) run records/overrange.toml -j $(JOBS)
+	$(SIGNOFF) run records/agreement.toml -j $(JOBS)
 
 # converter runs at the slow corner from a supply ramp with reset released at its end, and on a steady supply
 powerup: rtl layout

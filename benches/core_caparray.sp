@@ -99,12 +99,33 @@ foreach half ap an bp bn
   let segment[4] = c_s4
   let segment[5] = c_s5
   let segment[6] = c_s6
+
+  * an open or missing array reads no capacitance, and a current of the wrong sign a negative one
+  let smallest = vecmin(segment)
+  if smallest < 1f | c_cs < 1f | c_cf < 1f
+    echo error: half-array $half reads below 1 ff, so the array is open or its current reversed
+    quit 1
+  end
+
   let segment_mean = mean(segment)
   let ratio_{$half} = c_cs/c_cf
   let cs_{$half} = c_cs
   let cf_{$half} = c_cf
   let spread_{$half} = 100*vecmax(abs(segment - segment_mean))/segment_mean
   print ratio_{$half} spread_{$half}
+
+  * the half-array's own capacitances in ff, for the behavioural model
+  let seg0_{$half}_ff = 1e15*c_s0
+  let seg1_{$half}_ff = 1e15*c_s1
+  let seg2_{$half}_ff = 1e15*c_s2
+  let seg3_{$half}_ff = 1e15*c_s3
+  let seg4_{$half}_ff = 1e15*c_s4
+  let seg5_{$half}_ff = 1e15*c_s5
+  let seg6_{$half}_ff = 1e15*c_s6
+  let cs_{$half}_ff = 1e15*c_cs
+  let cf_{$half}_ff = 1e15*c_cf
+  print seg0_{$half}_ff seg1_{$half}_ff seg2_{$half}_ff seg3_{$half}_ff seg4_{$half}_ff seg5_{$half}_ff
+  print seg6_{$half}_ff cs_{$half}_ff cf_{$half}_ff
 end
 
 * worst of the four half-arrays

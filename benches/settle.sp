@@ -88,34 +88,50 @@ set num_threads=1
 save v(outp) v(outn) v(vcm)
 tran 0.5n 3.75u 0 1n
 
-* final value from the end of a 1.5 us amplification, then the last time off by more than 0.5 mv
+* amplification from tstart to the end of the run, final value over its last 100 ns
 let vd = v(outp) - v(outn)
 let tstart = 2.25u
+let tend = 3.75u
 meas tran vfinal avg vd from=3.65u to=3.75u
-let k = length(time) - 1
-let tlast = tstart
-while k > 0
-  if time[k] < tstart
-    break
+let step_v = vfinal
+
+* a working stage steps to about +1.0 v. any other final value (a dead, railed, reversed or unfinished
+* output) counts as unsettled over the whole window, as does an output that never leaves the band
+let tlast = tend
+if vfinal >= 0.98 & vfinal <= 1.02
+  * the last time off the final value by more than 0.5 mv
+  let k = length(time) - 1
+  while k > 0
+    if time[k] < tstart
+      break
+    end
+    if abs(vd[k] - vfinal) > 0.5m
+      let tlast = time[k]
+      break
+    end
+    let k = k - 1
   end
-  if abs(vd[k] - vfinal) > 0.5m
-    let tlast = time[k]
-    break
-  end
-  let k = k - 1
+else
+  echo step_v is outside 0.98 to 1.02 v: settle_ns is the whole amplify window
 end
 let settle_ns = (tlast - tstart)*1e9
-let step_v = vfinal
 
 * error left at the edge that samples the residue, 500 ns into the amplification
 meas tran vsampled find vd at=2.75u
-let settle_error_ppm = 1e6*(vfinal - vsampled)/vfinal
 
 * output common mode against vcm over the same window
 let cm_error = (v(outp) + v(outn))/2 - v(vcm)
 meas tran cm_final avg cm_error from=3.65u to=3.75u
 let out_cm_error_mv = cm_final*1000
-print settle_ns step_v out_cm_error_mv settle_error_ppm
+print settle_ns step_v out_cm_error_mv
+
+* relative to the final step, which a dead output does not have
+if abs(vfinal) > 1u
+  let settle_error_ppm = 1e6*(vfinal - vsampled)/vfinal
+  print settle_error_ppm
+else
+  echo no settle_error_ppm: the output did not move
+end
 
 * differential output for the datasheet
 set wr_singlescale

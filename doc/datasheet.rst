@@ -418,24 +418,42 @@ model what they measure:
      - caparray (extracted array)
      - residue gain of each amplification; kT/C of the sampling and residue capacitors at the corner's
        temperature
-   * - open-loop gain, loop gain, input offset
-     - stability (extracted amplifier, amplify-phase network)
-     - finite-gain factor 1/(1 + 1/(A0·β)); offset reaches each residue through 1/β
+   * - the seven DAC segments of each half-array
+     - caparray (extracted array)
+     - each segment's share of Cs, the mean of the array's two halves. Comparator k switches segment k,
+       so a DAC level is the span times the shares of the fired comparators' segments less those of
+       the others
+   * - open-loop gain at 0.4 V a side, input offset
+     - stability (amplifier schematic core, extracted array, amplify-phase network)
+     - finite-gain factor 1/(1 + 1/(A0·β)), with A0 near the residues' swing, where it is lowest;
+       offset reaches each residue through 1/β
    * - error at the sampling edge
      - settle
      - factor (1 − error) on the residue gain
    * - seven thresholds
      - thresholds (nominal)
      - sub-ADC decisions, carrying the ladder's and comparators' INL and DNL
-   * - amplifier noise
-     - noise (.noise of the amplify-phase network)
-     - input-referred rms, added to each residue through 1/β. It is an estimate: ngspice has no
-       periodic noise analysis, so the noise of the clocked circuit is taken from .noise integrated
-       over the closed-loop bandwidth
-   * - DAC span
-     - converter
-     - vrefp − vrefn at the DAC's pins at the sampling instants, as the references deliver it
-       through 50 Ω
+   * - amplifier noise, β
+     - noise (.noise of the amplify-phase network, amplifier schematic core, extracted array)
+     - input-referred rms, added to each residue through 1/β, and β as the inverse of the mid-band
+       noise gain. The noise is an estimate: ngspice has no periodic noise analysis, so the noise of
+       the clocked circuit is taken from .noise integrated over the closed-loop bandwidth
+   * - output offset of arrays A and B, DAC span
+     - offset (biera_analog under the sequencer, decisions forced to four comparators)
+     - A samples 0.125 + 0.125/5.7 V and amplifies it, B samples that residue and amplifies it, both
+       with a DAC level of +125 mV. Each residue less what the model's gain and DAC level make of the
+       value held is the array's whole output offset: the amplifier's offset through 1/β and the
+       charge injection of the top-plate, reset and short switches. The model adds it to every
+       residue that the array amplifies, as the stability run's amplifier offset through 1/β plus the
+       array's own remainder. The span is vrefp − vrefn at the DAC's pins at the two sampling
+       instants, as the references deliver it through 50 Ω
+
+The offset run instantiates biera_analog after the sequencer exactly as the converter deck does. A
+fixed-seed mismatch sample draws the devices in netlist order, so the offset run sees the converter's
+own draw of the amplifier and the switches. The other block runs list their blocks in other orders and
+see other draws of the same statistics. For the offset that is why the array's remainder holds the
+difference between the two draws of the amplifier; for the thresholds it moves only decisions that the
+redundancy corrects, and for the noise only the estimate.
 
 The model's code rebuild is bit-exact with biera_ctrl (the same weights 2048, 359, 63 and 11, the same
 rounding and the same clamp), which the unit tests check on the sequencer's own decision cases. ENOB
@@ -444,6 +462,41 @@ Converters): a four-parameter sine fit to a coherent 0.98 V peak sine of 127 cyc
 noise drawn with a fixed seed, NAD the rms of the fit residual and ENOB = log2(FSR / (NAD·√12)) with
 FSR = 2 V. The sine stops 20 mV short of full scale, because the offset budget would otherwise clip a
 ±1 V sine at codes 0 and 1023 (design review R7).
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The convert bench compares the model with the transistors on each of its 17 judged conversions
+(zero and the 16 DC inputs) in three ways: the code (``agree_lsb``, at most 1 LSB, the specification's
+row), the four decision counts (``decisions_differing``, printed), and the 16-bit estimate
+(``agree_estimate``, in steps of 2^−14 V, the project row ``estimate_agreement``). The sequencer prints
+its decisions and estimate with each code, and the bench checks that the estimate is the rebuild of
+the decisions.
+
+The estimate is a function of the four decisions alone, so a model that takes the transistors'
+decisions gives their estimate exactly. Where they part, the estimate moves by a whole step of the
+rebuild: 2·K4 = 22 (1.34 mV) where only decision 4 differs, and 16 or −6 where decision 3 differs and
+decision 4 makes up for it, because 2·K3 = 126 is not exactly 5.70 times 22. Two converters whose
+transfer curves stand δ apart at the input therefore part by at most the largest rise of the
+estimate's staircase over δ. A sweep of the model over ±0.95 V in steps of 4.75 µV, with the gain and
+thresholds of the slow corner, gives 22 up to δ = 0.35 mV, 28 from 0.35 to about 0.9 mV, and 38 and
+more beyond.
+
+The model's own error terms bound δ, and each is given an allowance. Its offset is measured at the
+same corner and mismatch draw, but in a run of one conversion after reset rather than after the
+converter's warm-up: 0.1 mV at the input is allowed. Its residue gain, from Cs/Cf, A0 and the settling
+error, is allowed 0.1 % from the slope that the gain bench measures, which is ε·165 mV = 0.165 mV at the
+largest residue. At typical without mismatch the model's gains (5.6926 on A and 5.6912 on B, convert
+bench) stand 0.01 % and 0.03 % from the gain bench's slopes (5.6920 and 5.6897, ``signoff sim``, both
+extracted core, on the circuit of this revision). Its span is the offset run's, allowed 0.02 %
+(0.175 mV at the first DAC level) from what the converter sees at its own sampling instants. At
+typical the two agree to the printed 0.890625 V. Threshold errors, known to the thresholds bench's
+1 mV step, move only which steps are taken. The allowances add to 0.44 mV, inside the band in which the
+estimates part by at most 28, and that is the row's limit. ``tests/test_model.py`` repeats the sweep with each term at both
+signs. A model that is off by more than about 0.9 mV (0.46 LSB) at the input can exceed it, and the
+offset error that design review B11 found (1 to 4 LSB) would have. At the nominal corners the
+transistor converter is itself within 0.4 mV of an ideal one, so there the row cannot tell the model
+from an ideal model; the decision counts and the mismatch samples of ``make review`` can.
 
 The parameters of the CI run of commit 34d0b19, as the convert bench printed them:
 
@@ -558,7 +611,32 @@ schematic within 0.1 dB at the typical corner (84.4 dB against 84.5 dB).
 The amplifier noise is an estimate from .noise of the amplify-phase network integrated from 1 Hz to
 1 GHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The
 transistor runs are noiseless, so the agreement of model and transistors is taken with the model's
-noise off.
+noise off. The model's noise holds kT/C of every sample and that estimate, and leaves out the
+following, each small beside the 85 µV rms of kT/C on Cs at 27 °C (estimates by hand, not runs):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Source
+     - Why it is small
+   * - comparator noise
+     - Decisions 1 to 3 are corrected by the redundancy as long as noise and offset stay within the
+       30 mV threshold budget. Noise at decision 4 reaches the input divided by the three stage gains
+       (about 184), so 1 mV rms at the comparator would add 5 µV rms.
+   * - ladder noise
+     - Each comparator's tap is filtered on its own 0.5 pF, whose kT/C of 91 µV rms moves its
+       threshold by that much. That is well inside the threshold budget at decisions 1 to 3, and
+       0.5 µV rms at the input at decision 4.
+   * - reference noise
+     - The 50 Ω of each reference pin gives 0.9 nV/√Hz, about 3 µV rms over the amplifier's
+       closed-loop noise bandwidth of about 9 MHz. Noise of the host's own references reaches the
+       residue through the DAC level, at most 7/8 of the span, and is the host's to keep below the
+       kT/C noise.
+   * - clock jitter
+     - An input of 0.98 V peak at 100 kHz slews at 0.62 V/µs, so 10 ps rms of jitter on the sampling
+       edge gives 6.2 µV rms. Up to 30 ps rms adds less than 5 % to the power of the kT/C noise. The
+       clock is the host's.
 
 Only the typical, slow and fast corners are judged in CI. The short benches were run once, on the
 schematic, at six crossings of process, supply, temperature and passives (``make crossings``, design

@@ -274,6 +274,25 @@ Where the amplifier's gain is set
    (0.35 µm, 62 dB at fast) drops the gain well below the 80 dB row, and that slip is the planted
    fault input_pair_short.
 
+Model offset in mismatch samples
+   With mismatch at the slow corner the model parted from the transistors by up to 3 LSB on every
+   code, because its only offset was the amplifier's input offset from the stability run. That run
+   lists the amplifier first, while the converter deck lists the sequencer and then biera_analog, and
+   a fixed-seed sample draws the devices in netlist order, so the stability run's amplifier is not the
+   converter's. The offset block run places biera_analog exactly as the converter deck does and
+   measures each array's whole output offset. In seven samples (``make review``) the offsets of A and
+   B stayed within 4.5 mV of each other while they spread from −22 to +21 mV, which points to the
+   amplifier's own offset (about 3 mV at its input) rather than to the switches, whose injection
+   would differ between the arrays. The stability run's offsets in the same samples were −0.7 to
+   +1.2 mV. With the offset run the model agrees within 1 LSB in every sample.
+
+Sources of the model's parameters
+   The convert bench names the block runs that each model parameter rests on by moving a run's
+   figures a little and seeing which parameters follow. Moving all the array run's figures by the
+   same relative amount left every segment share unchanged, because a share is one of those figures
+   over another, so the shares of array A were printed as set in the model. Each figure is now moved
+   alone.
+
 Drawn capacitor array
 ---------------------
 
@@ -398,6 +417,20 @@ Simulator settings that do not shorten the runs
    Device bypass cut the model load time by a third but moved the residue by 0.25 to 0.39 mV against a
    run at reltol = 1e-4, and by 1.3 mV with reltol = 1e-4 as well, so it stays off. The default
    tolerances agree with reltol = 1e-4 within 30 µV at both sampling instants.
+
+A settle figure with no step
+   The settle bench took the last time the output stood more than 0.5 mV from its final value, and
+   counted from the start of the amplification when there was none, so an output that never moved
+   or that railed stood at its own final value throughout and gave 0 ns. The figure is now the whole
+   1500 ns window unless the final step is within 2 % of 1 V, and an output that never leaves the
+   band around its final value counts the whole window too.
+
+Measurements that read on after a missing node
+   The known-answer decks showed that two measurements print a figure that looks right when their
+   output node is missing: the gain bench's result vectors keep their start values, and the
+   thresholds bench's decision keeps its last value, which gave a 0.5 mV error. Both runs also report
+   an ngspice error, which voids the run in signoff and in the convert bench, so the figure is never
+   judged. The measurements are left as they are.
 
 Corner crossings
 ----------------

@@ -238,8 +238,8 @@ Review of the drawn core, the model and the logic
 
 The design that first met every row of the specification was read block by block, CI was run again on
 a clean clone, and three readers worked concrete cases: one on the circuits, one on the figures, one as
-an integrator. The findings below concern the converter's interface. Each figure names its run and
-netlist. The hold, overrange and output-common-mode runs are schematic except for the drawn amplifier
+an integrator. The findings below concern the converter's interface, the benches' measurements and
+the model. Each figure names its run and netlist. The hold, overrange and output-common-mode runs are schematic except for the drawn amplifier
 and array, which are extracted, unless the row says otherwise.
 
 .. list-table::
@@ -293,6 +293,68 @@ and array, which are extracted, unless the row says otherwise.
        with overrange set, and each of the eight small inputs gave the same code as in the run with
        zero in place of the overrange inputs (563, 461, 665, 359, 409, 615, 537 and 487 at both
        corners).
+   * - B3
+     - The settle bench started its search at the start of the amplification and never judged the
+       final step, so an amplifier that never moved, or that railed, gave settle_ns = 0 and met the
+       400 ns row.
+     - serious
+     - settle_ns is the whole 1500 ns window unless the final step is 1 V within 2 % (0.98 to
+       1.02 V), and the search starts from the end of the run, so an output that never settles also
+       gives the whole window. settle_error_ppm is not printed for an output that did not move.
+     - ``tests/test_settle_bench.py`` on ideal outputs: known exponential settling within 2 ns, and
+       1500 ns for a dead, railed, reversed and unfinished output and for steps of 0.975 and 1.025 V.
+       Five of its 15 cases fail on the old measurement. On the circuit the figure is unchanged:
+       237.59 ns at typical (``signoff sim``, extracted core), as in the CI run of commit 34d0b19.
+   * - B4
+     - No measurement that a deck makes had a test with a known answer, so a factor of 2, a swapped
+       sign or a reading at the wrong edge would have passed.
+     - serious
+     - A known-answer deck for each: the bench's own control section around ideal elements (a stage
+       of known gain and offset, a loop of known crossover and phase margin, a known RC, ideal
+       comparators with known errors). The capacitor-array deck now stops with an error where a
+       half-array reads below 1 fF (open, or its current reversed).
+     - pytest, in seconds: ``test_gain_bench.py`` (slopes of A and B, the worse array in both
+       orders, offset sign, each edge), ``test_thresholds_bench.py`` (errors of both signs on both
+       paths, the wider search, the worst pick in both orders, dead and mistimed comparators),
+       ``test_stability_bench.py`` (offset, open-loop gain at 10 Hz and at the swing, margins of
+       60° and 45° in both orders, the fold with ±1 and ±2 turns of phase, a loop that never
+       crosses 0 dB), ``test_caparray_bench.py`` (Cs/Cf of each half, the extremes in both orders,
+       spread above and below the mean, open and reversed arrays), ``test_settle_bench.py`` (B3),
+       ``test_noise_bench.py`` (the input referral against kT/C of a known RC behind gains of 3, 7.5
+       and 12, dead and missing outputs) and ``test_offset_bench.py``. Each test file was seen to fail
+       on slips planted one at a time in its bench or a copy of it (61 in all: a factor of 2, a sign,
+       a wrong edge or cycle, a worst picked without its sign, and the like), and none is left in a
+       bench. Two measurements
+       print a figure that looks fine when an output node is missing (the gain bench's vectors keep
+       their start values, the thresholds bench's decision keeps the last one); only ngspice's error
+       stops them, and any run with an ngspice error is void in signoff and in the convert bench.
+   * - B5
+     - The 16 DC inputs of the agreement row sit 0.12 to 2.6 mV from code edges, so an ideal model
+       gave the transistor codes at every corner and the row could not fail. The model also took the
+       DAC span from the converter run that it was compared with.
+     - serious
+     - The sequencer prints its four decisions with each code, and the convert bench compares
+       them and the 16-bit estimate with the model's. The largest estimate difference is held to 28
+       steps of 2^−14 V by the project row ``estimate_agreement``, a limit derived from the model's
+       error terms (datasheet, Model). The span comes from the offset block run.
+     - ``estimate_agreement`` at every corner: 22 at typical (``signoff sim``, extracted core, one
+       conversion of 17 with decision 4 one apart). ``tests/test_model.py`` derives the limit from
+       the staircase of the estimate and shows that a model 1 mV off at the input exceeds it;
+       ``tests/test_convert_bench.py`` runs the bench on known logs, with estimates 22 and 44 apart
+       in both directions. At the nominal corners the row cannot tell the model from an ideal one,
+       because the converter itself is within 0.4 mV of ideal there (datasheet, Model).
+   * - B6
+     - The model used a fixed segment share of 8/57 although the array run measures every segment,
+       took A0 at 0 V of output rather than at the swing, left comparator, ladder and reference noise
+       and clock jitter out without saying so, and the datasheet called the stability run's amplifier
+       extracted.
+     - minor
+     - Each DAC level is the span times the measured shares of the switched segments, A0 is the
+       stability run's at 0.4 V a side, the datasheet states the noise left out with a bound for
+       each, and labels the stability and noise runs as amplifier schematic core with the extracted
+       array.
+     - ``tests/test_model.py``: DAC levels of unequal segments, a bubble, and a segment 0.5 % large
+       that moves only its own array's residues where it switches.
    * - B8
      - The settle bench ended 74 mV below vcm at ff, 1.98 V, R and C high, and with mismatch the
        output common mode at the sub-ADC's sampling instants reached 27.5 mV at the fast corner,
@@ -319,3 +381,20 @@ and array, which are extracted, unless the row says otherwise.
        supply). The bias current reached 90 % of its 4.29 µA at 8.06 µs, before the release. After a
        1 µs ramp, reset is released with the bias at 8 % of its current, and conversions 1 and 2 still
        gave the same codes.
+   * - B11
+     - In seven fixed-seed mismatch samples at the slow corner the transistors put zero at codes 511
+       to 515 while the model's offset held only the amplifier's input offset from the stability
+       run, so model and transistors parted by 1 to 4 LSB, by 3 to 4 on every code in one sample.
+     - serious
+     - The offset block run (``benches/offset.sp``) amplifies a known input on A and its residue on
+       B through the real sequence, with biera_analog placed exactly as in the converter deck, so
+       it sees the converter's own mismatch draw. Each array's whole output offset, amplifier and
+       switches together, is added to every residue that the array amplifies (datasheet, Model).
+     - ``make review`` (records/agreement.toml: convert bench at the slow corner, seeds 1 to 7,
+       extracted core, SIGNOFF PASS), on the circuit of this change: zero at codes 512, 514, 510,
+       512, 514, 510 and 511 on transistors, and the model within 1 LSB on every code of every sample
+       (0 in samples 4, 5 and 7, 1 in the others). The estimates parted by 24, 22, 22, 22, 6, 22 and 2
+       steps, with 1 to 3 of the 17 conversions taking other decisions. Beyond the stability run's amplifier
+       offset, the arrays' own output offsets came out between −22.1 and +20.8 mV on A and −17.6 and
+       +20.1 mV on B. The same block runs without them (the model as it was, computed from each
+       sample's model_parameters.json) part from the transistors by 1, 3, 3, 1, 3, 3 and 2 LSB.

@@ -19,6 +19,7 @@ NOMINAL_CF_F = 10 * UNIT_CAPACITOR_F
 
 # each of the 7 dac segments holds 8 of the 57 units of Cs
 SEGMENT_SHARE = 8 / 57
+SEGMENTS = 7
 
 # rebuild weights of biera_ctrl, in units of 2^-14 V
 WEIGHTS = np.array([2048, 359, 63, 11], dtype=np.int64)
@@ -32,8 +33,14 @@ RECORD_CYCLES = 127
 class Parameters:
     """Error terms of one corner, in SI units.
 
-    Capacitors are per side. The amplifier noise is an estimate, the input-referred rms of a .noise
-    run integrated over the closed-loop bandwidth, because ngspice has no periodic noise analysis.
+    Capacitors are per side. Segment shares are each DAC segment's part of Cs, the mean of an
+    array's two halves, in the order of the comparators that switch them. Every residue carries the
+    amplifier's input offset through 1/beta and its array's own output offset. The two add up to the
+    array's whole output offset as the offset run measures it on the converter's own mismatch draw,
+    so the array's term holds the switches' charge injection and, in a mismatch sample, the
+    difference between that draw of the amplifier and the stability run's. The amplifier noise is an
+    estimate, the input-referred rms of a .noise run integrated over the closed-loop bandwidth,
+    because ngspice has no periodic noise analysis.
     """
 
     ratio_a: float
@@ -42,7 +49,11 @@ class Parameters:
     feedback_factor: float
     settling_error: float
     offset_v: float
+    array_offset_a_v: float
+    array_offset_b_v: float
     thresholds_v: tuple
+    segment_share_a: tuple
+    segment_share_b: tuple
     span_v: float
     temperature_c: float
     cs_f: float
@@ -50,17 +61,20 @@ class Parameters:
     amp_noise_v: float
 
     def __post_init__(self):
-        self.thresholds_v = tuple(float(value) for value in self.thresholds_v)
-        if len(self.thresholds_v) != 7:
-            raise ValueError(f"7 comparator thresholds expected, got {len(self.thresholds_v)}")
+        for name, size in TUPLES.items():
+            value = tuple(float(item) for item in getattr(self, name))
+            if len(value) != size:
+                raise ValueError(f"{name}: {size} values expected, got {len(value)}")
+            setattr(self, name, value)
 
     @classmethod
     def ideal(cls):
         """Nominal converter without errors or noise."""
         return cls(ratio_a=NOMINAL_RATIO, ratio_b=NOMINAL_RATIO, open_loop_gain=math.inf,
                    feedback_factor=NOMINAL_FEEDBACK_FACTOR, settling_error=0.0, offset_v=0.0,
-                   thresholds_v=IDEAL_THRESHOLDS_V, span_v=NOMINAL_SPAN_V, temperature_c=27.0,
-                   cs_f=math.inf, cf_f=math.inf, amp_noise_v=0.0)
+                   array_offset_a_v=0.0, array_offset_b_v=0.0, thresholds_v=IDEAL_THRESHOLDS_V,
+                   segment_share_a=(SEGMENT_SHARE,) * SEGMENTS, segment_share_b=(SEGMENT_SHARE,) * SEGMENTS,
+                   span_v=NOMINAL_SPAN_V, temperature_c=27.0, cs_f=math.inf, cf_f=math.inf, amp_noise_v=0.0)
 
     @classmethod
     def from_dict(cls, values):
@@ -69,11 +83,13 @@ class Parameters:
         missing, unknown = names - set(values), set(values) - names
         if missing or unknown:
             raise ValueError(f"model parameters: missing {sorted(missing)}, unknown {sorted(unknown)}")
-        return cls(**{name: (values[name] if name == "thresholds_v" else float(values[name]))
-                      for name in names})
+        return cls(**{name: (values[name] if name in TUPLES else float(values[name])) for name in names})
 
     def to_dict(self):
-        return dataclasses.asdict(self) | {"thresholds_v": list(self.thresholds_v)}
+        return dataclasses.asdict(self) | {name: list(getattr(self, name)) for name in TUPLES}
+
+
+TUPLES = {"thresholds_v": 7, "segment_share_a": SEGMENTS, "segment_share_b": SEGMENTS}
 
 
 def thermal_noise_v(capacitance_f, temperature_c):
@@ -90,6 +106,10 @@ def residue_gain(params, ratio):
 def stage_gains(params):
     """Residue gains of amplifications 1 to 3, on arrays A, B and A."""
     return [residue_gain(params, ratio) for ratio in (params.ratio_a, params.ratio_b, params.ratio_a)]
+
+
+# arrays of amplifications 1 to 3
+STAGE_ARRAYS = ("a", "b", "a")
 
 
 def residue_noise_v(params):
@@ -116,39 +136,54 @@ def sample(params, inputs_v, rng):
     return held
 
 
-def decide(params, held_v):
-    """Number of comparators that fire, 0 to 7, against the measured thresholds."""
-    return np.count_nonzero(held_v[..., None] > np.asarray(params.thresholds_v), axis=-1)
+def fired(params, held_v):
+    """Which comparators fire, one column each, against the measured thresholds."""
+    return held_v[..., None] > np.asarray(params.thresholds_v)
 
 
-def dac_level(params, ones):
-    """Differential level that the amplifying array subtracts, (2 ones - 7) half steps of the span."""
-    return (2 * ones - 7) * SEGMENT_SHARE * params.span_v
+def dac_level(params, fired_bits, array):
+    """Differential level that the amplifying array subtracts.
 
-
-def amplify(params, held_v, ones, gain, rng):
-    """Next residue: the held value less the DAC level times the stage gain, plus offset and noise.
-
-    The amplifier offset and noise reach the output through the noise gain 1/beta. The noise term
-    holds kT/C of the next sample and the amplifier's .noise estimate.
+    Comparator k switches segment k to the high reference when it fires and to the low one when it
+    does not, so each segment moves the level by its own share of the span either way.
     """
-    residue = gain * (held_v - dac_level(params, ones)) + params.offset_v / params.feedback_factor
+    shares = np.asarray(params.segment_share_a if array == "a" else params.segment_share_b)
+    return params.span_v * (np.where(fired_bits, 1.0, -1.0) @ shares)
+
+
+def amplify(params, held_v, fired_bits, array, gain, rng):
+    """Next residue: the held value less the DAC level times the stage gain, plus offsets and noise.
+
+    The amplifier offset and noise reach the output through the noise gain 1/beta, and the array's
+    own offset adds at the output. The noise term holds kT/C of the next sample and the amplifier's
+    .noise estimate.
+    """
+    own = params.array_offset_a_v if array == "a" else params.array_offset_b_v
+    residue = (gain * (held_v - dac_level(params, fired_bits, array))
+               + params.offset_v / params.feedback_factor + own)
     if rng is not None:
         residue = residue + rng.normal(0.0, residue_noise_v(params), residue.shape)
     return residue
 
 
-def decisions(params, inputs_v, noise=False, seed=1):
-    """Comparator counts of the four cycles, one row per input."""
+def residues(params, inputs_v, noise=False, seed=1):
+    """Comparator counts of the four cycles and the held value that each decided on, one row per input."""
     rng = np.random.default_rng(seed) if noise else None
     held = sample(params, inputs_v, rng)
-    counts = []
-    for gain in stage_gains(params):
-        ones = decide(params, held)
-        counts.append(ones)
-        held = amplify(params, held, ones, gain, rng)
-    counts.append(decide(params, held))
-    return np.stack(counts, axis=-1)
+    counts, values = [], []
+    for gain, array in zip(stage_gains(params), STAGE_ARRAYS):
+        bits = fired(params, held)
+        counts.append(np.count_nonzero(bits, axis=-1))
+        values.append(held)
+        held = amplify(params, held, bits, array, gain, rng)
+    counts.append(np.count_nonzero(fired(params, held), axis=-1))
+    values.append(held)
+    return np.stack(counts, axis=-1), np.stack(values, axis=-1)
+
+
+def decisions(params, inputs_v, noise=False, seed=1):
+    """Comparator counts of the four cycles, one row per input."""
+    return residues(params, inputs_v, noise, seed)[0]
 
 
 def rebuild(ones):

@@ -79,9 +79,17 @@ module biera_cosim (
         .estimate(estimate)
     );
 
-    // readout for the convert bench's post script
+    function automatic int fired(input logic [6:0] bits);
+        fired = 0;
+        for (int k = 0; k < 7; k++)
+            fired += bits[k];
+    endfunction
+
+    // readout for the convert bench's post script, with the four decisions that formed the code;
+    // they hold until cycle 54 of the next conversion, so they still belong to this code
     always @(posedge clk)
         if (code_valid)
-            $display("biera_code %0d %0d %0t %0d", code, $signed(estimate), $time, overrange);
+            $display("biera_code %0d %0d %0t %0d %0d %0d %0d %0d", code, $signed(estimate), $time, overrange,
+                     fired(ctrl.d1), fired(ctrl.d2), fired(ctrl.d3), fired(ctrl.d4));
 
 endmodule

@@ -22,12 +22,14 @@ CORNER_KEYS = {"corner", "process", "vdd", "temp", "res", "cap", "hbt", "seed", 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|\berror:|simulation\(s\) aborted|timestep too small|"
                      r"unable to open|no such vector|undefined parameter|^\s*\.?meas\w*\s.*failed!")
 
+# block runs, each with the figures that the model takes from it and the ones printed beside them
 BLOCKS = {
-    "stability": ("benches/stability.sp", ["open_loop_gain_db", "vos_mv"]),
-    "caparray": ("benches/core_caparray.sp", ["ratio_ap", "ratio_an", "ratio_bp", "ratio_bn", "cs_ff", "cf_ff"]),
-    "settle": ("benches/settle.sp", ["settle_ns", "settle_error_ppm"]),
-    "thresholds": ("benches/thresholds.sp", [f"cmp{number}_error_mv" for number in range(7)]),
-    "noise": ("benches/noise.sp", ["amp_noise_out_uv", "amp_noise_in_uv", "amp_noise_gain"]),
+    "stability": ("benches/stability.sp", ["open_loop_gain_db"]),
+    "caparray": ("benches/core_caparray.sp", []),
+    "settle": ("benches/settle.sp", ["settle_ns"]),
+    "thresholds": ("benches/thresholds.sp", []),
+    "noise": ("benches/noise.sp", ["amp_noise_out_uv"]),
+    "offset": ("benches/offset.sp", []),
 }
 CONVERTER = ("benches/convert.sp", ["span_v"])
 
@@ -153,23 +155,24 @@ def row_parameters(environment):
 
 
 def agreement(transistor, model):
-    """Largest difference between the model's code and the transistor code, over the conversions of both."""
+    """Largest difference between the model's value and the transistors', over the conversions of both."""
     if set(transistor) != set(model):
         raise RunError(f"the model converted {sorted(model)}, the transistors {sorted(transistor)}")
     return max(abs(model[number] - transistor[number]) for number in transistor)
 
 
 def sources(make, figures, temperature, groups):
-    """Which runs each model parameter rests on, found by moving each run's figures a little."""
-    trials = {label: ({name: value + 1e-6 * max(abs(value), 1.0) if name in names else value for name, value in figures.items()},
-                      temperature) for label, names in groups.items()}
-    trials["corner temperature"] = (figures, temperature + 1.0)
+    """Which runs each model parameter rests on, found by moving each figure of a run alone a little."""
+    trials = {label: [({**figures, name: figures[name] + 1e-6 * max(abs(figures[name]), 1.0)}, temperature)
+                      for name in names] for label, names in groups.items()}
+    trials["corner temperature"] = [(figures, temperature + 1.0)]
     base = dataclasses.asdict(make(figures, temperature))
     found = {field: [] for field in base}
-    for label, (moved, shifted) in trials.items():
-        for field, value in dataclasses.asdict(make(moved, shifted)).items():
-            if value != base[field]:
-                found[field].append(label)
+    for label, moves in trials.items():
+        for moved, shifted in moves:
+            for field, value in dataclasses.asdict(make(moved, shifted)).items():
+                if value != base[field] and label not in found[field]:
+                    found[field].append(label)
     return base, found
 
 
@@ -199,31 +202,42 @@ def main(environment):
     with ThreadPoolExecutor(max_workers=1) as pool:
         converter = pool.submit(simulate, "converter", deck, cells, environment, row_parameters(environment))
         figures, groups = {}, {}
-        for name, (block, block_names) in BLOCKS.items():
+        for name, (block, shown) in BLOCKS.items():
+            block_names = runs.FIGURES[name] + shown
             figures |= runs.read_figures(simulate(name, block, cells, environment), block_names)
-            groups[f"{name} block run"] = block_names
+            groups[f"{name} block run"] = runs.FIGURES[name]
         log = converter.result()
-    figures |= runs.read_figures(log, names)
-    groups["converter run"] = names
-    codes, inputs, powers, common_mode, _ = post.parse(log)
+    converter_figures = runs.read_figures(log, names)
+    codes, inputs, powers, common_mode, _, lines = post.parse(log)
     worst, offset, errors = post.dc_figures(codes, inputs)
     error_mv, (worst_number, worst_instant) = post.common_mode_error_mv(common_mode)
 
-    # model
+    # model, on the inputs that the transistors converted
     temperature = float(environment["SIGNOFF_TEMP"])
-    values, labels = sources(runs.parameters_from_runs, figures, temperature, groups)
-    parameters = runs.parameters_from_runs(figures, temperature)
+    model_figures = {name: figures[name] for name in runs.ALL_FIGURES}
+    values, labels = sources(runs.parameters_from_runs, model_figures, temperature, groups)
+    parameters = runs.parameters_from_runs(model_figures, temperature)
     judged = sorted(codes)
-    model = dict(zip(judged, biera_model.convert(parameters, [inputs[number] for number in judged], noise=False, seed=1)))
+    ones = biera_model.decisions(parameters, [inputs[number] for number in judged])
+    estimates, model_codes = biera_model.rebuild(ones)
+    model = {number: int(code) for number, code in zip(judged, model_codes)}
+    model_estimates = {number: int(estimate) for number, estimate in zip(judged, estimates)}
+    model_ones = {number: tuple(int(count) for count in row) for number, row in zip(judged, ones)}
     enob_bits, sinad_db, _ = biera_model.enob(parameters, seed=1, amplitude_v=0.98)
-    agree = agreement(codes, {number: int(code) for number, code in model.items()})
+    agree = agreement(codes, model)
+    agree_estimate = agreement({number: lines[number].estimate for number in judged}, model_estimates)
+    differing = sum(lines[number].ones != model_ones[number] for number in judged)
     with open(Path(environment["SIGNOFF_DIR"]) / "model_parameters.json", "w") as file:
         json.dump(values, file, indent=2, default=lambda value: value.tolist() if hasattr(value, "tolist") else str(value))
 
-    print("conversion  input_mV  code  model  deviation_LSB")
+    print("conversion  input_mV  code  model  deviation_LSB  estimate  model  decisions  model")
     for number in range(post.CONVERSIONS):
         deviation = f"{errors[number]:+.2f}" if number in errors else "-"
-        print(f"{number:10d}  {1000 * inputs[number]:8.2f}  {codes.get(number, '-'):>4}  {model.get(number, '-'):>5}  {deviation}")
+        row = f"{number:10d}  {1000 * inputs[number]:8.2f}  {codes.get(number, '-'):>4}  {model.get(number, '-'):>5}  {deviation:>13}"
+        if number in lines:
+            row += (f"  {lines[number].estimate:8d}  {model_estimates[number]:5d}"
+                    f"  {''.join(map(str, lines[number].ones)):>9}  {''.join(map(str, model_ones[number])):>5}")
+        print(row)
     print(f"dc_error_lsb = {worst:.3f}")
     print(f"offset_lsb = {offset}")
     print(f"power_uw = {post.power_uw(powers):.2f}")
@@ -232,8 +246,14 @@ def main(environment):
     print(f"enob = {enob_bits:.3f}")
     print(f"sinad_db = {sinad_db:.2f}")
     print(f"agree_lsb = {agree}")
+    print(f"agree_estimate = {agree_estimate}")
+    print(f"decisions_differing = {differing}")
+    print(f"converter_span_v = {converter_figures['span_v']:.6f}")
+    for name in sorted({name for _, shown in BLOCKS.values() for name in shown}):
+        print(f"{name} = {figures[name]:.6g}")
 
-    printed = {"dc_error_lsb", "offset_lsb", "power_uw", "out_cm_error_mv", "enob", "sinad_db", "agree_lsb"}
+    printed = {"dc_error_lsb", "offset_lsb", "power_uw", "out_cm_error_mv", "enob", "sinad_db", "agree_lsb",
+               "agree_estimate", "decisions_differing", "converter_span_v"}
     for label in dict.fromkeys(" and ".join(labels[field]) for field in values):
         print("# " + (f"from the {label}" if label else "set in the model"))
         for field in values:

@@ -1,10 +1,15 @@
 """Figures of the convert bench, from its ngspice log: DC error, offset, power and output common mode."""
 
+import dataclasses
 import math
 import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import runs  # noqa: E402
 
 LSB = 2.0 / 1024
 CONVERSIONS = 18
@@ -13,56 +18,77 @@ INSTANTS = (2, 3, 4)
 FIRST_EDGE_NS, PERIOD_NS = 1000.0, 5000.0
 
 REFERENCES = ["p_refp", "p_refn", "p_ladp", "p_ladn", "p_vcm", "p_vcmi"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# rebuild weights of biera_ctrl, in units of 2^-14 V
+WEIGHTS = (2048, 359, 63, 11)
 
 
 class BenchError(Exception):
     pass
 
 
+@dataclasses.dataclass(frozen=True)
+class CodeLine:
+    code: int
+    estimate: int
+    time_ps: int
+    overrange: bool
+    ones: tuple
+
+
 def code_line(line):
-    """(code, estimate, time in ps, overrange flag) of the sequencer's "biera_code" print."""
+    """Code, estimate, time in ps, overrange flag and the four decisions of a "biera_code" print.
+
+    The estimate must be the rebuild of the four decisions, as the sequencer forms it.
+    """
     words = line.split()
-    if (len(words) != 5 or words[0] != "biera_code" or not all(re.fullmatch(r"-?\d+", word) for word in words[1:4])
-            or words[4] not in ("0", "1")):
+    if (len(words) != 9 or words[0] != "biera_code" or not all(re.fullmatch(r"-?\d+", word) for word in words[1:4])
+            or words[4] not in ("0", "1") or not all(re.fullmatch(r"[0-7]", word) for word in words[5:])):
         raise BenchError(f"unreadable code line: {line!r}")
-    return int(words[1]), int(words[2]), int(words[3]), words[4] == "1"
+    found = CodeLine(int(words[1]), int(words[2]), int(words[3]), words[4] == "1", tuple(int(word) for word in words[5:]))
+    if found.estimate != sum(weight * (2 * ones - 7) for weight, ones in zip(WEIGHTS, found.ones)):
+        raise BenchError(f"estimate {found.estimate} is not the rebuild of decisions {found.ones}: {line!r}")
+    return found
 
 
 def parse(text):
-    """(codes, inputs, delivered powers, output common-mode errors, overrange flags) from the log.
+    """(codes, inputs, delivered powers, output common-mode errors, overrange flags, code lines) from the log.
 
-    Codes, inputs and overrange flags are keyed by conversion, powers by source, and common-mode
-    errors by (conversion, sub-ADC sampling instant 2 to 4).
+    Codes, inputs, overrange flags and code lines are keyed by conversion, powers by source, and
+    common-mode errors by (conversion, sub-ADC sampling instant 2 to 4).
     """
-    codes, inputs, powers, common_mode, overrange = {}, {}, {}, {}, {}
+    codes, inputs, powers, common_mode, overrange, lines = {}, {}, {}, {}, {}, {}
     for line in text.splitlines():
         if line.startswith("biera_code"):
-            code, _, time_ps, flag = code_line(line)
+            found = code_line(line)
             # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
-            number = math.floor((time_ps / 1000 - FIRST_EDGE_NS) / PERIOD_NS) - 1
+            number = math.floor((found.time_ps / 1000 - FIRST_EDGE_NS) / PERIOD_NS) - 1
             if number == WARM_UP:
                 raise BenchError("a code was flagged valid for the warm-up conversion")
             if not 0 < number < CONVERSIONS:
-                raise BenchError(f"a code at {time_ps} ps belongs to no conversion of the bench")
+                raise BenchError(f"a code at {found.time_ps} ps belongs to no conversion of the bench")
             if number in codes:
                 raise BenchError(f"two codes for conversion {number}")
-            if not 0 <= code <= 1023:
-                raise BenchError(f"code {code} out of range")
-            codes[number] = code
-            overrange[number] = flag
+            if not 0 <= found.code <= 1023:
+                raise BenchError(f"code {found.code} out of range")
+            codes[number] = found.code
+            overrange[number] = found.overrange
+            lines[number] = found
+    for name, word, line in runs.figure_lines(text):
+        match = re.fullmatch(r"vin(\d+)|ocm(\d+)_(\d)|p_\w+", name)
+        if not match:
             continue
-        match = re.match(r"\s*(vin(\d+)|ocm(\d+)_(\d)|p_\w+)\s*=\s*(\S+)", line)
-        if match:
-            if not re.fullmatch(NUMBER, match[5]):
-                raise BenchError(f"unreadable value: {line!r}")
-            if match[2] is not None:
-                inputs[int(match[2])] = float(match[5])
-            elif match[3] is not None:
-                common_mode[int(match[3]), int(match[4])] = float(match[5])
-            else:
-                powers[match[1]] = float(match[5])
-    return codes, inputs, powers, common_mode, overrange
+        try:
+            value = runs.number(name, word, line)
+        except runs.FigureError as failure:
+            raise BenchError(str(failure)) from failure
+        if match[1] is not None:
+            inputs[int(match[1])] = value
+        elif match[2] is not None:
+            common_mode[int(match[2]), int(match[3])] = value
+        else:
+            powers[name] = value
+    return codes, inputs, powers, common_mode, overrange, lines
 
 
 def dc_figures(codes, inputs):
@@ -103,7 +129,7 @@ def main():
     log = folder / "run.log"
     if not log.is_file():
         raise BenchError(f"no log in {folder}")
-    codes, inputs, powers, common_mode, overrange = parse(log.read_text(errors="replace"))
+    codes, inputs, powers, common_mode, overrange, _ = parse(log.read_text(errors="replace"))
     worst, offset, errors = dc_figures(codes, inputs)
     print("conversion  input_mV  code  overrange  deviation_LSB")
     for number in range(CONVERSIONS):

@@ -15,6 +15,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.runs import NUMBER, FigureError, read_figures  # noqa: E402
+
 CORNERS = ("typical", "slow", "fast")
 COMPARATORS = 7
 SAMPLES = 30
@@ -22,7 +26,6 @@ CODES = 16
 CELLS = ("biera_ota", "biera_caparray")
 STYLE = {"typical": "C0", "slow": "C3", "fast": "C2"}
 MARKER = {"typical": "o", "slow": "s", "fast": "^"}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TABLE_HEAD = re.compile(r"^conversion\s+input_mV\s+code\b")
 
 
@@ -44,11 +47,11 @@ def corner_folder(runs, bench, corner, needs=None):
 
 
 def figure_of(log, name):
-    """The last 'name = number' line of a log."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log.read_text(errors="replace"))
-    if not found:
-        raise PlotError(f"{log} prints no {name}")
-    return float(found[-1])
+    """A figure that a log prints."""
+    try:
+        return read_figures(log.read_text(errors="replace"), [name])[name]
+    except FigureError as failure:
+        raise PlotError(f"{log}: {failure}") from failure
 
 
 def columns(path, width):
@@ -132,7 +135,10 @@ def thresholds(runs, pyplot):
 
 
 def conversion_table(folder):
-    """(input in mV, deviation in LSB) of every judged conversion, from the bench's printed table."""
+    """(input in mV, deviation in LSB) of every judged conversion, from the bench's printed table.
+
+    The deviation is the fifth column of the convert bench's table and of its post script's.
+    """
     for name in ("command.log", "post.log", "run.log"):
         log = folder / name
         if not log.is_file():
@@ -146,8 +152,8 @@ def conversion_table(folder):
             words = line.split()
             if not words or not re.fullmatch(r"\d+", words[0]):
                 break
-            if words[-1] != "-":
-                rows.append((float(words[1]), float(words[-1])))
+            if words[4] != "-":
+                rows.append((float(words[1]), float(words[4])))
         return log, np.array(sorted(rows))
     raise PlotError(f"no conversion table in {folder}")
 

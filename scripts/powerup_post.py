@@ -9,39 +9,41 @@ from pathlib import Path
 PERIOD_NS = 5000.0
 CONVERSIONS = (1, 2)
 INSTANTS = (2, 3, 4)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from convert_post import BenchError, code_line  # noqa: E402
+from convert_post import BenchError, code_line, runs  # noqa: E402
 
 
 def parse(text):
     """(codes by conversion, common-mode errors by (conversion, instant), release time in ns) from the log."""
-    lines = text.splitlines()
-    release = [float(match[1]) for line in lines if (match := re.match(rf"\s*release_us\s*=\s*({NUMBER})", line))]
+    release, common_mode = [], {}
+    try:
+        for name, word, line in runs.figure_lines(text):
+            if name == "release_us":
+                release.append(runs.number(name, word, line))
+            elif match := re.fullmatch(r"ocm(\d)_(\d)", name):
+                common_mode[int(match[1]), int(match[2])] = runs.number(name, word, line)
+    except runs.FigureError as failure:
+        raise BenchError(str(failure)) from failure
     if len(release) != 1:
         raise BenchError("the log gives no single release_us")
     release_ns = 1000 * release[0]
 
-    codes, common_mode = {}, {}
-    for line in lines:
+    codes = {}
+    for line in text.splitlines():
         if line.startswith("biera_code"):
-            code, _, time_ps, _ = code_line(line)
+            found = code_line(line)
             # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
-            number = math.floor((time_ps / 1000 - release_ns) / PERIOD_NS) - 1
+            number = math.floor((found.time_ps / 1000 - release_ns) / PERIOD_NS) - 1
             if number == 0:
                 raise BenchError("a code was flagged valid for the warm-up conversion")
             if number not in CONVERSIONS:
-                raise BenchError(f"a code at {time_ps} ps belongs to no conversion of the bench")
+                raise BenchError(f"a code at {found.time_ps} ps belongs to no conversion of the bench")
             if number in codes:
                 raise BenchError(f"two codes for conversion {number}")
-            codes[number] = code
-            continue
-        match = re.match(rf"\s*ocm(\d)_(\d)\s*=\s*({NUMBER})", line)
-        if match:
-            common_mode[int(match[1]), int(match[2])] = float(match[3])
+            codes[number] = found.code
     return codes, common_mode, release_ns
 
 

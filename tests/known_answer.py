@@ -3,8 +3,12 @@
 import re
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
 def run(bench, ideal, folder, name, values, drop=None):
@@ -21,3 +25,16 @@ def run(bench, ideal, folder, name, values, drop=None):
     (folder / f"{name}.sp").write_text("\n".join([circuit, *parameters, known, control, ".end", ""]))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     return done.stdout + done.stderr
+
+
+def figures(text):
+    """Every "name = number" line of an ngspice output, the last value of a name winning."""
+    from model import runs
+
+    found = {}
+    for name, word, line in runs.figure_lines(text):
+        try:
+            found[name] = runs.number(name, word, line)
+        except runs.FigureError:
+            continue
+    return found

@@ -10,12 +10,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "convert_bench"
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import convert_bench as bench  # noqa: E402
+from model import biera_model, runs  # noqa: E402
 
 HEADER = "* typical\n.temp 27\n.param vdd=1.8\n"
-STABILITY = "Doing analysis at TEMP = 27.000000\nopen_loop_gain_db = 8.4e+01\ndm_gain_db = 6.4e+01\nvos_mv = 1.2e-01\n"
+STABILITY = ("Doing analysis at TEMP = 27.000000\nopen_loop_gain_db = 8.4e+01\nopen_loop_gain_swing_db = 8.3e+01\n"
+             "dm_gain_db = 6.4e+01\nvos_mv = 1.2e-01\n")
 
 
 def test_deck_is_built_as_signoff_builds_its_own(tmp_path):
@@ -66,11 +69,14 @@ def test_agreement_needs_the_same_conversions():
         bench.agreement({1: 512, 2: 25}, {1: 512})
 
 
-def run_bench(tmp_path, log, code=0):
-    """Run the bench with an ngspice that prints the given log for the stability run and exits with code."""
+def run_bench(tmp_path, log, code=0, others=None):
+    """Run the bench with an ngspice that prints the given log for the stability run, and the other
+    runs' logs by name, and exits with code."""
     tools = tmp_path / "tools"
-    tools.mkdir()
+    tools.mkdir(parents=True)
     (tmp_path / "stability.log").write_text(log)
+    for name, text in (others or {}).items():
+        (tmp_path / f"{name}.log").write_text(text)
     fake = tools / "ngspice"
     fake.write_text(f'#!/bin/sh\ncat "{tmp_path}/$(basename "$PWD").log" 2>/dev/null\nexit {code}\n')
     fake.chmod(0o755)
@@ -111,3 +117,80 @@ def test_a_good_run_goes_on_to_the_next(tmp_path):
     done = run_bench(tmp_path, STABILITY)
     assert done.returncode != 0
     assert "caparray" in done.stderr
+
+
+# a whole run on known logs
+
+BLOCK_FIGURES = {"open_loop_gain_db": 84.5, "open_loop_gain_swing_db": 84.0, "vos_mv": 0.4,
+                 "ratio_ap": 5.695, "ratio_an": 5.693, "ratio_bp": 5.694, "ratio_bn": 5.696, "cs_ff": 1128.6,
+                 "cf_ff": 198.1, "settle_ns": 240.0, "settle_error_ppm": 120.0, "amp_noise_out_uv": 720.0,
+                 "amp_noise_in_uv": 95.0, "amp_noise_gain": 7.57, "offset_input_v": 0.14693, "offset_r1_v": 0.1247,
+                 "offset_r2_v": -0.0021, "dac_span_v": 0.890625}
+BLOCK_FIGURES |= {f"cmp{index}_error_mv": [1.5, -0.5, 2.5, 0.5, -1.5, 0.5, -2.5][index] for index in range(7)}
+BLOCK_FIGURES |= {f"cs_{half}_ff": 1128.6 for half in ("ap", "an", "bp", "bn")}
+BLOCK_FIGURES |= {f"seg{index}_{half}_ff": 158.0 + 0.1 * index for half in ("ap", "an", "bp", "bn") for index in range(7)}
+INPUTS = [0.0, 0.0, -0.95, 0.95, -0.823333, 0.823333, -0.696667, 0.696667, -0.57, 0.57,
+          -0.443333, 0.443333, -0.316667, 0.316667, -0.19, 0.19, -0.063333, 0.063333]
+WEIGHTS = (2048, 359, 63, 11)
+
+
+def block_logs():
+    logs = {}
+    for name, (_, shown) in bench.BLOCKS.items():
+        lines = ["Doing analysis at TEMP = 27.000000"]
+        lines += [f"{figure} = {BLOCK_FIGURES[figure]:.9e}" for figure in runs.FIGURES[name] + shown]
+        logs[name] = "\n".join(lines) + "\n"
+    return logs
+
+
+def model_decisions():
+    params = runs.parameters_from_runs(BLOCK_FIGURES, 27.0)
+    return biera_model.decisions(params, INPUTS[1:])
+
+
+def converter_log(decisions):
+    post = bench.post
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    for number, ones in enumerate(decisions, start=1):
+        estimate = sum(weight * (2 * int(count) - 7) for weight, count in zip(WEIGHTS, ones))
+        code = min(max(((estimate + 16) >> 5) + 512, 0), 1023)
+        time_ps = int((post.FIRST_EDGE_NS + post.PERIOD_NS * (number + 1) + 50) * 1000)
+        lines.append(f"biera_code {code} {estimate} {time_ps} 0 " + " ".join(str(int(count)) for count in ones))
+    lines += [f"vin{number} = {volts:.6e}" for number, volts in enumerate(INPUTS)]
+    lines += [f"ocm{number}_{instant} = 1.0e-03" for number in range(1, post.CONVERSIONS) for instant in post.INSTANTS]
+    lines += [f"{name} = 1.0e-05" for name in ["p_vdd", *post.REFERENCES]]
+    lines.append("span_v = 8.906e-01")
+    return "\n".join(lines) + "\n"
+
+
+def whole_run(tmp_path, decisions):
+    logs = block_logs() | {"converter": converter_log(decisions)}
+    done = run_bench(tmp_path, logs.pop("stability"), others=logs)
+    assert done.returncode == 0, done.stderr
+    found = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            found[words[0]] = float(words[2])
+    return found
+
+
+def test_a_whole_run_agrees_with_its_own_model(tmp_path):
+    found = whole_run(tmp_path, model_decisions())
+    assert found["agree_lsb"] == 0 and found["agree_estimate"] == 0 and found["decisions_differing"] == 0
+    assert 0 <= found["dc_error_lsb"] < 2
+    assert found["converter_span_v"] == pytest.approx(0.8906)
+    assert found["span_v"] == pytest.approx(0.890625)
+    assert found["settle_ns"] == pytest.approx(240.0)
+
+
+def test_estimate_agreement_is_the_largest_difference_either_way(tmp_path):
+    decisions = model_decisions().copy()
+    # decision 4 of conversion 5 one higher: 22 more; decision 4 of conversion 8 two lower: 44 less
+    decisions[4, 3] += 1 if decisions[4, 3] < 7 else -1
+    decisions[7, 3] += -2 if decisions[7, 3] >= 2 else 2
+    found = whole_run(tmp_path / "first", decisions)
+    assert found["agree_estimate"] == 44 and found["decisions_differing"] == 2
+    decisions[7, 3] = model_decisions()[7, 3]
+    found = whole_run(tmp_path / "second", decisions)
+    assert found["agree_estimate"] == 22 and found["decisions_differing"] == 1

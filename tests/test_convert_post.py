@@ -36,7 +36,7 @@ def log(codes, inputs=INPUTS, powers=POWERS, common_mode=None):
         if number == post.WARM_UP:
             continue
         time_ps = int((post.FIRST_EDGE_NS + post.PERIOD_NS * (number + 1) + 50) * 1000)
-        lines.append(f"biera_code {code} 0 {time_ps} 0")
+        lines.append(f"biera_code {code} 2481 {time_ps} 0 4 4 4 4")
     lines += [f"vin{number}            =  {volts:.6e}" for number, volts in enumerate(inputs)]
     lines += [f"{name}              =  {value:.6e}" for name, value in powers.items()]
     common_mode = flat_common_mode() if common_mode is None else common_mode
@@ -45,7 +45,7 @@ def log(codes, inputs=INPUTS, powers=POWERS, common_mode=None):
 
 
 def figures(text):
-    codes, inputs, powers, _, _ = post.parse(text)
+    codes, inputs, powers, _, _, _ = post.parse(text)
     worst, offset, _ = post.dc_figures(codes, inputs)
     return worst, offset, post.power_uw(powers)
 
@@ -90,13 +90,13 @@ def test_power_counts_supply_and_delivering_references_only():
 def test_a_code_for_the_warm_up_fails():
     text = log([ideal(volts) for volts in INPUTS])
     with pytest.raises(post.BenchError):
-        post.parse("biera_code 512 0 6051000 0\n" + text)
+        post.parse("biera_code 512 2481 6051000 0 4 4 4 4\n" + text)
 
 
 def test_a_code_outside_the_run_fails():
     text = log([ideal(volts) for volts in INPUTS])
     with pytest.raises(post.BenchError):
-        post.parse(text + "\nbiera_code 512 0 96051000 0")
+        post.parse(text + "\nbiera_code 512 2481 96051000 0 4 4 4 4")
 
 
 def test_missing_code_fails():
@@ -120,11 +120,17 @@ def test_garbled_lines_fail():
         post.parse(text.replace("vin3            =  9.5", "vin3            =  nine", 1))
 
 
+def with_word(line, index, word):
+    words = line.split()
+    words[index] = word
+    return " ".join(words)
+
+
 def test_overrange_flags_are_read_by_conversion():
     text = log([ideal(volts) for volts in INPUTS])
     lines = text.split("\n")
     third = next(index for index, line in enumerate(lines) if line.startswith("biera_code"))
-    lines[third + 1] = lines[third + 1][:-1] + "1"
+    lines[third + 1] = with_word(lines[third + 1], 4, "1")
     flags = post.parse("\n".join(lines))[4]
     assert flags[2] and not flags[1] and not flags[3]
     assert sorted(flags) == list(range(1, post.CONVERSIONS))
@@ -133,9 +139,23 @@ def test_overrange_flags_are_read_by_conversion():
 def test_a_code_line_without_its_flag_fails():
     text = log([ideal(volts) for volts in INPUTS])
     line = next(line for line in text.split("\n") if line.startswith("biera_code"))
-    for garbled in (line[:-2], line[:-1] + "2", line[:-1] + "x", line + " 0"):
+    words = line.split()
+    for garbled in (" ".join(words[:4] + words[5:]), with_word(line, 4, "2"), with_word(line, 4, "x"), line + " 0"):
         with pytest.raises(post.BenchError):
             post.parse(text.replace(line, garbled))
+
+
+def test_decisions_are_read_and_must_form_the_estimate():
+    text = log([ideal(volts) for volts in INPUTS])
+    line = next(line for line in text.split("\n") if line.startswith("biera_code"))
+    # 2048 x 1 + 359 x 3 + 63 x (-7) + 11 x 5 = 2739, decisions 4 5 0 6
+    lines = post.parse(text.replace(line, with_word(with_word(with_word(with_word(with_word(
+        line, 2, "2739"), 5, "4"), 6, "5"), 7, "0"), 8, "6")))[5]
+    assert lines[1].ones == (4, 5, 0, 6) and lines[1].estimate == 2739
+    assert lines[2].ones == (4, 4, 4, 4) and lines[2].estimate == 2481
+    for index, word in ((2, "2482"), (8, "5"), (5, "8"), (6, "-1")):
+        with pytest.raises(post.BenchError):
+            post.parse(text.replace(line, with_word(line, index, word)))
 
 
 def test_zero_conversion_must_be_at_zero():

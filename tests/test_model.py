@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import biera_model as model  # noqa: E402
 from model.linearity import inl_dnl, worst  # noqa: E402
+from model import runs  # noqa: E402
 from model.runs import ALL_FIGURES, FigureError, parameters_from_runs, read_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ctrl_decisions.txt"
@@ -162,13 +163,31 @@ def test_noise_reaches_the_input_as_budgeted():
 
 # block-run figures
 
+HALVES = ("ap", "an", "bp", "bn")
+SEGMENT_FF = {"ap": [158.0, 158.5, 157.5, 158.2, 158.0, 157.8, 158.3], "an": [158.1, 158.0, 157.9, 158.0, 158.4, 158.0, 157.6],
+              "bp": [157.9, 158.2, 158.0, 158.1, 157.7, 158.3, 158.0], "bn": [158.0, 157.8, 158.2, 158.0, 158.1, 157.9, 158.2]}
+CS_FF = {"ap": 1128.0, "an": 1128.4, "bp": 1128.8, "bn": 1128.2}
+
+
+def offset_run(params, vin=0.125 + 0.125 / 5.7):
+    """Offset-run figures that a converter of the given parameters would print."""
+    fired = (True, True, True, True, False, False, False)
+    gain_a, gain_b, _ = model.stage_gains(params)
+    amplifier = params.offset_v / params.feedback_factor
+    first = gain_a * (vin - model.dac_level(params, fired, "a")) + amplifier + params.array_offset_a_v
+    second = gain_b * (first - model.dac_level(params, fired, "b")) + amplifier + params.array_offset_b_v
+    return {"offset_input_v": vin, "offset_r1_v": first, "offset_r2_v": second, "dac_span_v": params.span_v}
+
+
 def run_log(**changes):
-    figures = {"open_loop_gain_db": 85.5, "vos_mv": -1.5,
+    figures = {"open_loop_gain_swing_db": 85.5, "vos_mv": -1.5,
                "ratio_ap": 5.69, "ratio_an": 5.68, "ratio_bp": 5.695, "ratio_bn": 5.685,
                "cs_ff": 1128.6, "cf_ff": 198.0, "settle_error_ppm": 150.0, "amp_noise_in_uv": 60.0,
                "amp_noise_gain": 1 / 0.12,
-               "span_v": 0.8895}
+               "offset_input_v": 0.14693, "offset_r1_v": 0.1201, "offset_r2_v": -0.0312, "dac_span_v": 0.8895}
     figures |= {f"cmp{index}_error_mv": 2.0 * (index - 3) for index in range(7)}
+    figures |= {f"cs_{half}_ff": CS_FF[half] for half in HALVES}
+    figures |= {f"seg{index}_{half}_ff": SEGMENT_FF[half][index] for half in HALVES for index in range(7)}
     figures |= changes
     lines = ["Circuit: biera", "Doing analysis at TEMP = 27.000000"]
     lines += [f"{name:<20}=  {value:.6e}" for name, value in figures.items() if value is not None]
@@ -189,7 +208,52 @@ def test_figures_map_onto_the_parameters():
     assert params.cf_f == pytest.approx(0.198e-12)
     assert params.amp_noise_v == pytest.approx(60e-6)
     assert params.span_v == pytest.approx(0.8895)
+    assert params.segment_share_a[1] == pytest.approx((158.5 / 1128.0 + 158.0 / 1128.4) / 2)
+    assert params.segment_share_b[4] == pytest.approx((157.7 / 1128.8 + 158.1 / 1128.2) / 2)
     assert model.Parameters.from_dict(params.to_dict()) == params
+
+
+def test_unequal_segments_set_the_dac_levels():
+    shares = (0.140, 0.141, 0.139, 0.1405, 0.1395, 0.142, 0.138)
+    params = dataclasses.replace(model.Parameters.ideal(), span_v=0.89, segment_share_a=shares)
+    four = (True, True, True, True, False, False, False)
+    assert model.dac_level(params, four, "a") == pytest.approx(0.89 * (0.140 + 0.141 + 0.139 + 0.1405 - 0.1395 - 0.142 - 0.138))
+    assert model.dac_level(params, four, "b") == pytest.approx(0.125 * 0.89 / model.NOMINAL_SPAN_V)
+    # a bubble switches the segments of the comparators that fired, not the first four
+    bubble = (True, True, True, False, True, False, False)
+    assert model.dac_level(params, bubble, "a") == pytest.approx(0.89 * (0.140 + 0.141 + 0.139 - 0.1405 + 0.1395 - 0.142 - 0.138))
+    # a segment 0.5 % large on array A moves only the residues of A, and only where it switches
+    larger = list(model.Parameters.ideal().segment_share_a)
+    larger[4] *= 1.005
+    moved = dataclasses.replace(model.Parameters.ideal(), segment_share_a=tuple(larger))
+    held = np.array([0.1, 0.3])
+    residue = model.amplify(moved, held, model.fired(moved, held), "a", 5.7, None)
+    nominal = model.amplify(model.Parameters.ideal(), held, model.fired(moved, held), "a", 5.7, None)
+    assert residue[0] - nominal[0] == pytest.approx(5.7 * 0.005 * (8 / 57) * model.NOMINAL_SPAN_V)
+    assert residue[1] - nominal[1] == pytest.approx(-5.7 * 0.005 * (8 / 57) * model.NOMINAL_SPAN_V)
+
+
+def test_array_offsets_come_back_from_the_offset_run():
+    shares = (0.1404, 0.1402, 0.1401, 0.1403, 0.1399, 0.1400, 0.1405)
+    truth = dataclasses.replace(model.Parameters.ideal(), ratio_a=5.69, ratio_b=5.68, open_loop_gain=2e4,
+                                offset_v=-0.8e-3, segment_share_a=shares, span_v=0.8903,
+                                array_offset_a_v=0.012, array_offset_b_v=-0.007)
+    start = dataclasses.replace(truth, array_offset_a_v=0.0, array_offset_b_v=0.0)
+    found = runs.array_offsets(start, offset_run(truth))
+    assert found == pytest.approx((0.012, -0.007), abs=1e-9)
+    swapped = runs.array_offsets(start, offset_run(dataclasses.replace(truth, array_offset_a_v=-0.007,
+                                                                            array_offset_b_v=0.012)))
+    assert swapped == pytest.approx((-0.007, 0.012), abs=1e-9)
+
+
+def test_the_offset_moves_the_zero_code_as_the_transistors_do():
+    # 6 mV of array A's output offset is 1.05 mV at the input, about half an LSB, and moves the code of an
+    # input half an LSB from a code edge by one
+    params = dataclasses.replace(model.Parameters.ideal(), array_offset_a_v=0.006)
+    edge = 0.5 * model.LSB_V
+    assert model.convert(model.Parameters.ideal(), [edge - 0.3e-3])[0] == 512
+    assert model.convert(params, [edge - 0.3e-3])[0] == 513
+    assert model.convert(dataclasses.replace(params, array_offset_a_v=-0.006), [-edge + 0.3e-3])[0] == 511
 
 
 def test_noise_gain_below_one_fails():
@@ -200,8 +264,12 @@ def test_noise_gain_below_one_fails():
 def test_missing_figure_fails():
     with pytest.raises(FigureError, match="vos_mv"):
         read_figures(run_log(vos_mv=None), ALL_FIGURES)
-    with pytest.raises(FigureError, match="span_v"):
-        parameters_from_runs({name: 1.0 for name in ALL_FIGURES if name != "span_v"}, 27.0)
+    with pytest.raises(FigureError, match="dac_span_v"):
+        parameters_from_runs({name: 1.0 for name in ALL_FIGURES if name != "dac_span_v"}, 27.0)
+    with pytest.raises(FigureError, match="seg3_bn_ff"):
+        read_figures(run_log(seg3_bn_ff=None), ALL_FIGURES)
+    with pytest.raises(FigureError, match="half-array an"):
+        parameters_from_runs(read_figures(run_log(cs_an_ff=0.0), ALL_FIGURES), 27.0)
     with pytest.raises(ValueError, match="span_v"):
         model.Parameters.from_dict({name: value for name, value in model.Parameters.ideal().to_dict().items()
                                     if name != "span_v"})
@@ -241,3 +309,43 @@ def test_inl_dnl_of_known_widths():
     assert worst(dnl) == pytest.approx(300 / mean - 1)
     counts[10], counts[20] = 250, 100
     assert worst(inl_dnl(counts)[1]) == pytest.approx(100 / counts[1:1023].mean() - 1)
+
+
+# estimate agreement limit
+
+def staircase_rise(params, shifted, inputs):
+    """Largest estimate difference between two parameter sets over the inputs."""
+    first, _ = model.rebuild(model.decisions(params, inputs))
+    second, _ = model.rebuild(model.decisions(shifted, inputs))
+    return int(np.abs(second - first).max())
+
+
+def estimate_limit():
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "biera.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "estimate_agreement")
+
+
+def test_estimate_limit_follows_from_the_model_budget():
+    # a converter like the slow corner's: gain 0.22 % low, thresholds a few mV off
+    base = dataclasses.replace(model.Parameters.ideal(), ratio_a=5.6873, ratio_b=5.6873,
+                               thresholds_v=[value + error * 1e-3 for value, error in
+                                             zip(model.IDEAL_THRESHOLDS_V, [3, -5, 2, 0, 4, -6, 15])])
+    inputs = np.linspace(-0.95, 0.95, 400001)
+
+    def shifted(input_v=0.0, gain=0.0, span=0.0):
+        return dataclasses.replace(base, array_offset_a_v=input_v * base.ratio_a, ratio_a=base.ratio_a * (1 + gain),
+                                   ratio_b=base.ratio_b * (1 + gain), span_v=base.span_v * (1 + span))
+
+    # one step of the last decision below 0.35 mV at the input, one more step of 6 above it
+    assert staircase_rise(base, shifted(0.3e-3), inputs) == 22
+    assert staircase_rise(base, shifted(0.4e-3), inputs) == 28
+
+    # the budget: 0.1 mV of offset, 0.1 % of gain (0.165 mV at the largest residue), 0.02 % of span
+    worst = max(staircase_rise(base, shifted(offset * 0.1e-3, gain * 1e-3, span * 2e-4), inputs)
+                for offset in (-1, 1) for gain in (-1, 1) for span in (-1, 1))
+    assert worst == estimate_limit() == 28
+
+    # an offset error of 1 mV, a model that leaves out half an LSB, is past the limit
+    assert staircase_rise(base, shifted(1.0e-3), inputs) > estimate_limit()
+    assert staircase_rise(base, shifted(-1.0e-3), inputs) > estimate_limit()

@@ -19,7 +19,7 @@ def log(codes, release_us=RELEASE_US, millivolts=2.0):
     lines = ["Doing analysis at TEMP = 0.000000", f"release_us = {release_us:.10e}"]
     for number, code in codes.items():
         time_ps = int((FIRST_EDGE_NS + 50 * (100 * (number + 1) + 1)) * 1000)
-        lines.append(f"biera_code {code} 0 {time_ps} 0")
+        lines.append(f"biera_code {code} 2481 {time_ps} 0 4 4 4 4")
     lines += [f"ocm{number}_{instant}            =  {millivolts / 1000:.6e}" for number in range(3) for instant in post.INSTANTS]
     return "\n".join(lines)
 
