@@ -62,7 +62,13 @@ while k > 0
 end
 
 * fast ramp from its start, slow ramp from the supply reaching its final value
+* a bias that settles outside 2 to 15 ua has not started, or sits in a wrong state, however soon it
+* settles, so it counts as not started within the whole run
 let startup_us = (tlast - 1u)*1e6
+if ifinal < 2u | ifinal > 15u
+  let startup_us = 99
+  echo ibias_ua is outside 2 to 15 ua: startup_us is the whole run
+end
 let startup_slow_us = (tlast2 - 51u)*1e6
 if startup_slow_us < 0
   let startup_slow_us = 0

@@ -175,7 +175,7 @@ clock-to-output delay. The hold time is set at 5 ns: an input that steps full sc
 −0.95 V) 5 ns after the sampling edge moves the first residue by at most 0.5 LSB referred to the input,
 and the CI run gave 0.00 LSB at every corner.
 
-.. list-table:: Sampling switches after the sampling edge (hold bench, CI run of commit 34d0b19)
+.. list-table:: Sampling switches after the sampling edge (hold bench, CI run of commit 80754f2)
    :header-rows: 1
    :widths: 55 15 15 15
 
@@ -208,7 +208,7 @@ differential, each inside the rails, give codes 1023 and 0 with overrange set.
 Electrical characteristics
 --------------------------
 
-All figures in this section come from the CI run of commit 34d0b19 (a whole ``.ci/run`` in a clean
+All figures in this section come from the CI run of commit 80754f2 (a whole ``.ci/run`` in a clean
 clone, SIGNOFF PASS on both configurations). The netlist column says what was simulated: "extracted
 core" means the drawn amplifier and capacitor array from their C-only extraction with every other
 block from its schematic; "amplifier schematic" means the amplifier's schematic core with the extracted
@@ -252,27 +252,34 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
      - extracted core
    * - ENOB, 0.98 V peak sine
      - ≥ 9.0 bits
-     - 9.641
-     - 9.656
-     - 9.624
+     - 9.640
+     - 9.649
+     - 9.620
      - model
    * - SINAD, 0.98 V peak sine
      - 
      - 59.63 dB
-     - 59.72 dB
-     - 59.53 dB
+     - 59.68 dB
+     - 59.50 dB
      - model
-   * - Model against transistors, 16 inputs and zero
+   * - Model against transistors, largest code difference, 16 inputs and zero
      - ≤ 1 LSB
      - 0
      - 0
-     - 0
+     - 1
+     - model, extracted core
+   * - Model against transistors, largest estimate difference in steps of 2^−14 V, and conversions
+       with other decisions
+     - ≤ 28
+     - 22, 1 of 17
+     - 0, 0 of 17
+     - 22, 2 of 17
      - model, extracted core
    * - Worst INL, worst DNL (records/model.md)
      - 
-     - −0.72, −0.54 LSB
+     - −0.72, −0.55 LSB
      - −0.70, −0.45 LSB
-     - −0.74, −0.57 LSB
+     - −0.74, −0.58 LSB
      - model
    * - Power, supply and references
      - ≤ 500 µW at typical
@@ -378,7 +385,7 @@ Power
 -----
 
 Power at the typical corner, averaged over every judged conversion of the convert bench (CI run of
-commit 34d0b19, extracted core):
+commit 80754f2, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +505,7 @@ offset error that design review B11 found (1 to 4 LSB) would have. At the nomina
 transistor converter is itself within 0.4 mV of an ideal one, so there the row cannot tell the model
 from an ideal model; the decision counts and the mismatch samples of ``make review`` can.
 
-The parameters of the CI run of commit 34d0b19, as the convert bench printed them:
+The parameters of the CI run of commit 80754f2, as the convert bench printed them:
 
 .. list-table::
    :header-rows: 1
@@ -516,10 +523,14 @@ The parameters of the CI run of commit 34d0b19, as the convert bench printed the
      - 1211 fF, 212.7 fF
      - 1418 fF, 249.0 fF
      - 1027 fF, 180.4 fF
-   * - open-loop gain A0
-     - 84.5 dB
-     - 84.2 dB
-     - 83.7 dB
+   * - DAC segment shares of Cs, range over the seven, array A and array B
+     - 0.14034 to 0.14036, 0.14031 to 0.14041
+     - 0.14034 to 0.14036, 0.14032 to 0.14040
+     - 0.14034 to 0.14037, 0.14030 to 0.14042
+   * - open-loop gain A0 at 0.4 V a side
+     - 84.0 dB
+     - 83.4 dB
+     - 83.1 dB
    * - feedback factor β (inverse noise gain)
      - 0.132
      - 0.134
@@ -532,6 +543,10 @@ The parameters of the CI run of commit 34d0b19, as the convert bench printed the
      - 2.5 mV
      - 3.5 mV
      - 2.5 mV
+   * - output offset of array A and array B beyond the amplifier's
+     - −0.31 mV, +0.62 mV
+     - −0.23 mV, +0.30 mV
+     - −0.40 mV, +0.90 mV
    * - DAC span
      - 0.890625 V
      - 0.890625 V
@@ -541,7 +556,12 @@ The parameters of the CI run of commit 34d0b19, as the convert bench printed the
      - 84 µV
      - 115 µV
 
-The amplifier's offset at nominal mismatch is below 1 µV at every corner. The model's INL, DNL and
+The amplifier's offset at nominal mismatch is below 1 µV at every corner, and each array's own output
+offset is below 1 mV (0.16 mV at the input). A sampled value
+within a few tenths of a millivolt of a threshold can still take the other decision in the model, as
+zero input does at the fast corner, where the thresholds bench puts comparator 3 at +0.5 mV and the
+converter decides four. The estimates still agree within 18 steps there, and the code of −0.823 V,
+whose fourth decision differs, lands one code apart. The model's INL, DNL and
 ENOB against amplitude are in ``records/model.md``, made by ``make model-records`` from the same run:
 the ENOB is flat at 9.6 to 9.7 bits from 0.1 V to 0.98 V of amplitude, and no code is missing.
 
@@ -551,9 +571,10 @@ Logic implementation
 biera_ctrl is placed and routed by the PDK's stock OpenROAD flow on sky130hd (``flow/``, one
 script, ``make flow``) with a 50 ns clock, the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V)
 Liberty corners timed together and a 5 % derate. Outputs are constrained to be valid 5 ns after the
-edge into 50 fF, and the decisions arrive 10 ns after the edge. In the CI run of commit 34d0b19 it routed
-in 1,196 cells (280 taps, 113 flip-flops), 10,110 µm² of cells on a 23,372 µm² die, with a worst setup
-slack of 1.787 ns, a worst hold slack of 0.098 ns and no detailed-route violation.
+edge into 50 fF, and the decisions arrive 10 ns after the edge. In the CI run of commit 80754f2 it routed
+with a worst setup slack of 1.787 ns, a worst hold slack of 0.098 ns and no detailed-route violation.
+biera_ctrl is unchanged since commit 34d0b19, whose flow placed 1,196 cells (280 taps, 113 flip-flops),
+10,110 µm² of cells on a 23,372 µm² die.
 
 The self-checking logic bench (``tests/tb_logic.sv``) feeds the sequencer the model's decisions for 67
 inputs, 64 of them drawn with a fixed seed, and checks every code, estimate and overrange flag and every
@@ -565,8 +586,9 @@ conversions, and fails on any unknown output bit at any clock edge. Both pass in
 Curves
 ------
 
-The curves are made by ``scripts/datasheet_plots.py`` and ``scripts/model_plots.py`` from the CI run
-of commit 34d0b19.
+The curves are made by ``scripts/datasheet_plots.py`` from the CI run of commit 34d0b19, whose
+figures for settling, loop gain, thresholds and DC error are the same in the CI run of commit 80754f2,
+and by ``scripts/model_plots.py`` from the CI run of commit 80754f2.
 
 .. figure:: img/settle.png
 
@@ -649,6 +671,6 @@ mirror mismatch gives a standard deviation of about 7 mV there (design notes, Ou
 by mismatch). The thresholds through the amplifier path are judged at output common modes of 0.70 and
 0.85 V, which take in both cases.
 
-CI does not meet its own budget of 180 core-minutes (see the README, Run time), and one converter run
-at one corner takes more than its target of 20 minutes on one thread. Both stand in
-``signoff/pending``.
+CI does not meet its own budget of 180 core-minutes (184 in the run of commit 80754f2, see the README,
+Run time), and on a slower machine one converter run at one corner has taken more than its target of 20
+minutes on one thread. The item stands in ``signoff/pending``.

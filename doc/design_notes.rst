@@ -425,6 +425,14 @@ A settle figure with no step
    1500 ns window unless the final step is within 2 % of 1 V, and an output that never leaves the
    band around its final value counts the whole window too.
 
+A dead bias that met the start-up row
+   The start-up bench took the last time the bias current stood more than 1 % from its settled value.
+   A bias that never starts, with a leakage that follows the supply, settles within a microsecond of
+   the ramp, so its known-answer deck gave 0.98 µs with 30 pA of current. A copy of the bias without
+   its start-up device (xs3, typical corner, schematic) leaked a current that still crept at the end of
+   the run, so the row failed there at 87 µs, but only by that chance. The bench now counts the whole run where the bias settles outside 2 to
+   15 µA, which holds the 4.3 to 7.4 µA of the corners with margin.
+
 Measurements that read on after a missing node
    The known-answer decks showed that two measurements print a figure that looks right when their
    output node is missing: the gain bench's result vectors keep their start values, and the

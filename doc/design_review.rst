@@ -311,8 +311,10 @@ and array, which are extracted, unless the row says otherwise.
      - serious
      - A known-answer deck for each: the bench's own control section around ideal elements (a stage
        of known gain and offset, a loop of known crossover and phase margin, a known RC, ideal
-       comparators with known errors). The capacitor-array deck now stops with an error where a
-       half-array reads below 1 fF (open, or its current reversed).
+       comparators with known errors, currents of known settling). The capacitor-array deck now stops
+       with an error where a half-array reads below 1 fF (open, or its current reversed), and the
+       start-up bench counts the whole run where the bias settles outside 2 to 15 µA, because a dead
+       bias whose leakage settles at once (30 pA in its known-answer deck) met the 10 µs row.
      - pytest, in seconds: ``test_gain_bench.py`` (slopes of A and B, the worse array in both
        orders, offset sign, each edge), ``test_thresholds_bench.py`` (errors of both signs on both
        paths, the wider search, the worst pick in both orders, dead and mistimed comparators),
@@ -321,13 +323,21 @@ and array, which are extracted, unless the row says otherwise.
        crosses 0 dB), ``test_caparray_bench.py`` (Cs/Cf of each half, the extremes in both orders,
        spread above and below the mean, open and reversed arrays), ``test_settle_bench.py`` (B3),
        ``test_noise_bench.py`` (the input referral against kT/C of a known RC behind gains of 3, 7.5
-       and 12, dead and missing outputs) and ``test_offset_bench.py``. Each test file was seen to fail
-       on slips planted one at a time in its bench or a copy of it (61 in all: a factor of 2, a sign,
-       a wrong edge or cycle, a worst picked without its sign, and the like), and none is left in a
-       bench. Two measurements
-       print a figure that looks fine when an output node is missing (the gain bench's vectors keep
-       their start values, the thresholds bench's decision keeps the last one); only ngspice's error
-       stops them, and any run with an ngspice error is void in signoff and in the convert bench.
+       and 12, dead and missing outputs), ``test_startup_bench.py`` (both ramps in both orders, an
+       overshoot, a dead bias, leakage that creeps or settles), ``test_ota_gain_bench.py`` (gains of
+       both polarities in both orders, read only between 0.3 and 0.5 V, a dead amplifier),
+       ``test_offset_bench.py``, ``test_convert_deck.py`` (inputs, output common modes and each
+       source's power with its sign), ``test_powerup_deck.py`` (the bias current's rise and the output
+       common modes) and ``test_flow_figures.py`` (the flow script's reading of its reports). Each test
+       file was seen to fail on slips planted one at a time in its bench or a copy of it (98 of 99:
+       a factor of 2, a sign, a wrong edge or cycle, a worst picked without its sign, and the like;
+       the start-up bench's 13 before its live-bias window was added), and none is left in a bench.
+       The slip not caught, half the DC loop factor of the drawn amplifier's gain deck, does not
+       change the incremental gain of an ideal amplifier.
+       Two measurements print a figure that looks fine when an output node is missing (the gain
+       bench's vectors keep their start values, the thresholds bench's decision keeps the last one);
+       only ngspice's error stops them, and any run with an ngspice error is void in signoff and in
+       the convert bench.
    * - B5
      - The 16 DC inputs of the agreement row sit 0.12 to 2.6 mV from code edges, so an ideal model
        gave the transistor codes at every corner and the row could not fail. The model also took the
@@ -337,8 +347,10 @@ and array, which are extracted, unless the row says otherwise.
        them and the 16-bit estimate with the model's. The largest estimate difference is held to 28
        steps of 2^−14 V by the project row ``estimate_agreement``, a limit derived from the model's
        error terms (datasheet, Model). The span comes from the offset block run.
-     - ``estimate_agreement`` at every corner: 22 at typical (``signoff sim``, extracted core, one
-       conversion of 17 with decision 4 one apart). ``tests/test_model.py`` derives the limit from
+     - ``estimate_agreement`` at every corner: 22, 0 and 22 at typical, slow and fast in the CI run
+       of commit 80754f2 (extracted core), with 1, 0 and 2 of the 17 conversions taking other
+       decisions. The code row gave 0, 0 and 1 LSB in the same run: at fast the input of −0.823 V
+       takes the other fourth decision and lands one code apart. ``tests/test_model.py`` derives the limit from
        the staircase of the estimate and shows that a model 1 mV off at the input exceeds it;
        ``tests/test_convert_bench.py`` runs the bench on known logs, with estimates 22 and 44 apart
        in both directions. At the nominal corners the row cannot tell the model from an ideal one,

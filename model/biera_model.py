@@ -166,24 +166,17 @@ def amplify(params, held_v, fired_bits, array, gain, rng):
     return residue
 
 
-def residues(params, inputs_v, noise=False, seed=1):
-    """Comparator counts of the four cycles and the held value that each decided on, one row per input."""
+def decisions(params, inputs_v, noise=False, seed=1):
+    """Comparator counts of the four cycles, one row per input."""
     rng = np.random.default_rng(seed) if noise else None
     held = sample(params, inputs_v, rng)
-    counts, values = [], []
+    counts = []
     for gain, array in zip(stage_gains(params), STAGE_ARRAYS):
         bits = fired(params, held)
         counts.append(np.count_nonzero(bits, axis=-1))
-        values.append(held)
         held = amplify(params, held, bits, array, gain, rng)
     counts.append(np.count_nonzero(fired(params, held), axis=-1))
-    values.append(held)
-    return np.stack(counts, axis=-1), np.stack(values, axis=-1)
-
-
-def decisions(params, inputs_v, noise=False, seed=1):
-    """Comparator counts of the four cycles, one row per input."""
-    return residues(params, inputs_v, noise, seed)[0]
+    return np.stack(counts, axis=-1)
 
 
 def rebuild(ones):

@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import runs  # noqa: E402
+
 RTL = ROOT / "rtl" / "biera_ctrl.sv"
 CASES = ROOT / "tests" / "cases" / "logic_decisions.txt"
 BENCHES = {"tb_logic": ["failures"], "tb_reset": ["unknown_outputs", "reset_failures"]}
@@ -20,15 +24,14 @@ class BenchError(Exception):
 def figures(text, names):
     """The named figures that a testbench printed, each exactly once as "name = integer"."""
     found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match or match[1] not in names:
+    for name, word, line in runs.figure_lines(text):
+        if name not in names:
             continue
-        if not re.fullmatch(r"\d+", match[2]):
+        if not re.fullmatch(r"\d+", word):
             raise BenchError(f"unreadable figure: {line!r}")
-        if match[1] in found:
-            raise BenchError(f"{match[1]} printed twice")
-        found[match[1]] = int(match[2])
+        if name in found:
+            raise BenchError(f"{name} printed twice")
+        found[name] = int(word)
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"no figure {', '.join(missing)}")

@@ -98,7 +98,7 @@ valid.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a clean clone of commit 34d0b19, with an
+Every figure below comes from one whole run of `.ci/run` in a clean clone of commit 80754f2, with an
 empty HOME and a read-only copy of the shared documents beside it. It ran `signoff run` on
 signoff/biera_core.toml and on signoff/biera.toml, and both ended SIGNOFF PASS. Benches that use
 biera_ota or biera_caparray simulate their extraction (C only), except the stability bench and the
@@ -126,8 +126,9 @@ mismatch draws.
 | Overrange: first residue of a 0.2 V conversion after a +1.5 V one, less without it (project row) | ±0.5 LSB | −0.055 LSB | −0.074 LSB | −0.024 LSB | extracted core | met |
 | Overrange: output common mode at that residue, less without it (project row) | ±5 mV | −1.9 mV | −1.9 mV | −2.6 mV | extracted core | met |
 | Power, supply and references | ≤ 500 µW at typical | 267.6 µW | (198.8 µW) | (400.6 µW) | extracted core | met |
-| Model ENOB, 0.98 V sine, parameters from the block runs of the corner | ≥ 9.0 bits | 9.641 | 9.656 | 9.624 | model | met |
-| Model against transistors, largest code difference over the 16 inputs and zero | ≤ 1 LSB | 0 | 0 | 0 | model and extracted core | met |
+| Model ENOB, 0.98 V sine, parameters from the block runs of the corner | ≥ 9.0 bits | 9.640 | 9.649 | 9.620 | model | met |
+| Model against transistors, largest code difference over the 16 inputs and zero | ≤ 1 LSB | 0 | 0 | 1 | model and extracted core | met |
+| Model against transistors, largest difference of the 16-bit estimate, in steps of 2^−14 V (project row) | ≤ 28 | 22 | 0 | 22 | model and extracted core | met |
 | Logic bench, failed checks | 0 | 0 | | | RTL | met |
 | Reset test, outputs unknown after reset | 0 | 0 | | | RTL | met |
 | Routed sequencer, worst setup and hold slack over slow and fast Liberty with a 5 % derate | ≥ 0 ns | 1.787 ns, 0.098 ns | | | routed | met |
@@ -147,7 +148,13 @@ reference delivers, averaged over every judged conversion; power at the slow and
 printed for information. The logic runs under d_cosim and draws nothing in ngspice, so its power is not
 included. The model's figures come from the Python model with the parameters of that corner's block
 runs, printed by the convert bench and kept in `records/model.md` with the model's INL, DNL and ENOB
-against amplitude. Four planted faults are caught:
+against amplitude. The estimate row's limit of 28 steps follows from the model's error terms
+(datasheet, Model): where model and transistors take other decisions, their estimates part by whole
+steps of the rebuild, 22 where only the last decision differs. Every bench's measurement has a
+known-answer test in `tests/`, the deck's own control section run by pytest on an ideal circuit in
+seconds, and so do the post scripts, the convert bench's model comparison and the flow script's
+reading of its reports. Four planted faults are
+caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -156,7 +163,12 @@ against amplitude. Four planted faults are caught:
 | caparray_trim_wide | cf trim of the array drawn 0.5 µm wide | smallest Cs/Cf row |
 | amp_reset_late | amplifier input reset held through cycle 54, onto the edge on which array A joins | logic bench |
 
-Outside CI, `make review` on commit d2bb268 (schematic amplifier, drawn array) gave 0.60 to 1.16 LSB
+Outside CI, `make review` on the circuit of commit 80754f2 converted with the model beside the
+transistors in seven fixed-seed mismatch samples at the slow corner (records/agreement.toml, extracted
+core): zero landed at codes 510 to 514, and the model agreed within 1 LSB on every code of every sample,
+with estimates at most 24 steps apart. Without its arrays' output offsets, which the offset block run
+now gives it, the model would have parted by up to 3 LSB in the same samples. Earlier, `make review` on
+commit d2bb268 (schematic amplifier, drawn array) gave 0.60 to 1.16 LSB
 of DC error over 10 mismatch samples at the fast corner, and 0.87 LSB at input common mode 0.75 and
 0.85 V. With mismatch the output common mode at the sub-ADC's sampling instants reached 27.5 mV from
 vcm, inside the 0.70 to 0.85 V over which the thresholds through the amplifier path are now judged. On
@@ -178,30 +190,42 @@ CI.
 
 ## Run time
 
-The whole of `.ci/run` on the clean clone of commit 34d0b19 took 2,166 s (36 min) of wall time on this
-8-core machine with nothing else running, and 278 core-minutes of processor time summed over every
-process that it waited for (CI prints both). By bench, from each run's start and end:
+The whole of `.ci/run` on the clean clone of commit 80754f2 took 1,439 s (24 min) of wall time on this
+8-core machine, and 184 core-minutes of processor time summed over every process that it waited for
+(CI prints both). The previous commit, eab494c, run the same way on the same machine right after it,
+took 1,315 s and 165 core-minutes; on the machine that landed it, it had taken 2,123 s and 274
+core-minutes, so the machine sets much of the figure. By bench, from each run's start and end in the
+run of 80754f2, with the run of eab494c beside it:
 
-| Bench | Runs | Minutes a run in CI | Core-minutes |
-|---|---|---|---|
-| gain | 30 | 2.9 to 6.2 | 123 |
-| convert (converter, and the block runs beside it on a second thread) | 3 | 26.2 to 26.5 | about 99 |
-| thresholds | 34 | 0.7 to 1.3 | 30 |
-| overrange (two decks on two threads) | 3 | 3.7 to 3.8 | 22 |
-| hold | 3 | 3.8 to 4.1 | 12 |
-| settle | 3 | 2.1 to 2.3 | 7 |
-| flow | 1 | 8.6, on up to 8 threads | |
-| stability, startup, logic, and the faults' reruns | 13 | 0.1 to 0.3 | 2 |
-| drawn core: its rows, DRC, LVS and extraction, beside the main run | | | about 3 |
+| Bench | Runs | Minutes a run in CI | Core-minutes | Core-minutes, eab494c |
+|---|---|---|---|---|
+| gain | 30 | 1.7 to 3.9 | 80 | 73 |
+| convert (converter, and the block runs beside it on a second thread) | 3 | 17.0 to 17.7 | about 71 | about 58 |
+| thresholds | 34 | 0.5 to 0.7 | 21 | 21 |
+| hold | 3 | 2.6 | 8 | 7 |
+| overrange (two decks on two threads) | 3 | 2.2 to 2.3 | 7 | 6 |
+| settle | 3 | 1.7 to 1.8 | 5 | 5 |
+| flow | 1 | 6.1, on up to 8 threads | | |
+| stability, startup, logic, and the faults' reruns | 13 | 0.1 to 0.2 | 1 | 1 |
+| drawn core: its rows, DRC, LVS and extraction, beside the main run | | | about 3 | about 3 |
 
-The run is 6 minutes over its 30-minute aim, and 278 core-minutes would take about two and a half
-hours on a 2-core machine, past its 120 minutes, so the item stays in `signoff/pending`. The time goes
-into the transistor models: the converter holds 1,230 MOSFETs whose models carry a body-resistance
-network, and their evaluation takes three quarters of the processor time, about 7.6 ms a Newton
-iteration. The gain bench is the largest part, because each of its 30 samples runs three conversions of
-the whole analog top with the real sub-ADC as load, which is what the residue gain row and design
-review A2 ask for. The hold and overrange benches added about 34 core-minutes; the gain bench's held
-strobe took about 12 % off each of its samples, and the converter now runs beside its block runs.
+The work added by 80754f2 is the offset block run of the convert bench (1.6 min a corner, on the
+second thread, which ends about 10 minutes before the converter does) and about 25 s of known-answer
+tests, about 5 core-minutes in all and no wall time beyond the tests. The rest of the difference
+between the two runs lies in decks that did not change: the converter ran 14.5 to 15.5 min in the run
+of eab494c and 17.0 to 17.7 min in that of 80754f2, and the gain bench 8 % longer. The same offset deck
+run four times back to back on the idle machine took 46 to 67 s, so single runs on this machine vary by
+that much. No saving that keeps every figure was found to pay for the offset run: two thirds of the
+settle deck's points lie in its CMFB warm-up, whose shortening moves the settle figure (see the
+attempts below), and the convert bench's settle block run is what gives the model its settling error.
+
+The run is within its 30-minute aim on this machine, but 184 core-minutes is past the 180 that would
+fit a 2-core machine's 120 minutes, and the machine that landed eab494c took 36 minutes for the same
+work, so the item stays in `signoff/pending`. The time goes into the transistor models: the converter
+holds 1,230 MOSFETs whose models carry a body-resistance network, and their evaluation takes three
+quarters of the processor time, about 7.6 ms a Newton iteration. The gain bench is the largest part,
+because each of its 30 samples runs three conversions of the whole analog top with the real sub-ADC as
+load, which is what the residue gain row and design review A2 ask for.
 
 Attempts, each measured on one run:
 
@@ -223,7 +247,9 @@ Attempts, each measured on one run:
 A profile of one gain sample at the slow corner (7,744 accepted and 2,319 rejected points, 37,192
 Newton iterations, 6,789 circuit equations) showed that two thirds of its points fell in the track
 phases after each reset, where the sequencer refreshes the CMFB every few cycles; that gave the
-back-to-back attempt. The converter run at one corner stays above its 20-minute target on one thread.
+back-to-back attempt. The converter run at one corner took 17.0 to 17.7 min on one thread in the run of
+80754f2, within its 20-minute target on this machine, and 26.2 to 26.5 min on the machine that landed
+34d0b19.
 
 ## Using it
 
@@ -242,7 +268,7 @@ means that every failing item is on the pending list, `signoff/pending`, with it
 | `make flow` | the OpenROAD flow of biera_ctrl to detailed route, with its slack and violations |
 | `make model-records` | the model's INL and DNL over all codes and its ENOB against amplitude at each corner, from the last sign-off run's block runs, into records/model.md and the model plots |
 | `make crossings` | the short benches at the six crossings of process, supply, temperature and passives |
-| `make review` | the converter runs of the design review: input common mode, late input step, fast corner with mismatch, overrange inputs |
+| `make review` | the converter runs of the design review: input common mode, late input step, fast corner with mismatch, overrange inputs, and the model beside the converter in seven mismatch samples at the slow corner |
 | `make powerup` | the converter at the slow corner from a 10 µs supply ramp with reset released at its end |
 | `signoff sim signoff/biera.toml BENCH --corner typical` | one bench at one corner while designing |
 
