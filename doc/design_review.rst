@@ -354,7 +354,9 @@ and array, which are extracted, unless the row says otherwise.
        the staircase of the estimate and shows that a model 1 mV off at the input exceeds it;
        ``tests/test_convert_bench.py`` runs the bench on known logs, with estimates 22 and 44 apart
        in both directions. At the nominal corners the row cannot tell the model from an ideal one,
-       because the converter itself is within 0.4 mV of ideal there (datasheet, Model).
+       because the converter itself is within about half a millivolt of ideal there: an ideal model
+       on the same CI run's inputs and decisions gives 22 at every corner as well (datasheet, Model).
+       The mismatch samples of B11 tell them apart.
    * - B6
      - The model used a fixed segment share of 8/57 although the array run measures every segment,
        took A0 at 0 V of output rather than at the swing, left comparator, ladder and reference noise

@@ -194,8 +194,10 @@ The whole of `.ci/run` on the clean clone of commit 80754f2 took 1,439 s (24 min
 8-core machine, and 184 core-minutes of processor time summed over every process that it waited for
 (CI prints both). The previous commit, eab494c, run the same way on the same machine right after it,
 took 1,315 s and 165 core-minutes; on the machine that landed it, it had taken 2,123 s and 274
-core-minutes, so the machine sets much of the figure. By bench, from each run's start and end in the
-run of 80754f2, with the run of eab494c beside it:
+core-minutes, so the machine sets much of the figure. The run of commit 4a8ee21, which adds the last
+known-answer tests and the start-up bench's live-bias window, with nothing else on the machine, took
+1,404 s and 179.4 core-minutes, and every figure of both configurations equalled those of 80754f2. By
+bench, from each run's start and end in the run of 80754f2, with the run of eab494c beside it:
 
 | Bench | Runs | Minutes a run in CI | Core-minutes | Core-minutes, eab494c |
 |---|---|---|---|---|
@@ -219,9 +221,9 @@ that much. No saving that keeps every figure was found to pay for the offset run
 settle deck's points lie in its CMFB warm-up, whose shortening moves the settle figure (see the
 attempts below), and the convert bench's settle block run is what gives the model its settling error.
 
-The run is within its 30-minute aim on this machine, but 184 core-minutes is past the 180 that would
-fit a 2-core machine's 120 minutes, and the machine that landed eab494c took 36 minutes for the same
-work, so the item stays in `signoff/pending`. The time goes into the transistor models: the converter
+The run is within its 30-minute aim on this machine, and its 179 to 184 core-minutes straddle the 180
+that would fit a 2-core machine's 120 minutes, while the machine that landed eab494c took 36 minutes for
+the same work, so the item stays in `signoff/pending`. The time goes into the transistor models: the converter
 holds 1,230 MOSFETs whose models carry a body-resistance network, and their evaluation takes three
 quarters of the processor time, about 7.6 ms a Newton iteration. The gain bench is the largest part,
 because each of its 30 samples runs three conversions of the whole analog top with the real sub-ADC as
