@@ -196,8 +196,10 @@ The whole of `.ci/run` on the clean clone of commit 80754f2 took 1,439 s (24 min
 took 1,315 s and 165 core-minutes; on the machine that landed it, it had taken 2,123 s and 274
 core-minutes, so the machine sets much of the figure. The run of commit 4a8ee21, which adds the last
 known-answer tests and the start-up bench's live-bias window, with nothing else on the machine, took
-1,404 s and 179.4 core-minutes, and every figure of both configurations equalled those of 80754f2. By
-bench, from each run's start and end in the run of 80754f2, with the run of eab494c beside it:
+1,404 s and 179.4 core-minutes, and the run of commit c149368, which changes only documents, took
+1,803 s and 231.3 core-minutes with nothing else on the machine, every bench 25 to 30 % slower than in
+the run before it. Every figure of both configurations was the same in all three runs. By bench, from
+each run's start and end in the run of 80754f2, with the run of eab494c beside it:
 
 | Bench | Runs | Minutes a run in CI | Core-minutes | Core-minutes, eab494c |
 |---|---|---|---|---|
@@ -221,9 +223,10 @@ that much. No saving that keeps every figure was found to pay for the offset run
 settle deck's points lie in its CMFB warm-up, whose shortening moves the settle figure (see the
 attempts below), and the convert bench's settle block run is what gives the model its settling error.
 
-The run is within its 30-minute aim on this machine, and its 179 to 184 core-minutes straddle the 180
-that would fit a 2-core machine's 120 minutes, while the machine that landed eab494c took 36 minutes for
-the same work, so the item stays in `signoff/pending`. The time goes into the transistor models: the converter
+The same work took 23 to 30 minutes of wall time and 179 to 231 core-minutes on this machine, which
+straddles the 30-minute aim and passes the 180 core-minutes that would fit a 2-core machine's 120
+minutes, and the machine that landed eab494c took 36 minutes for it, so the item stays in
+`signoff/pending`. The time goes into the transistor models: the converter
 holds 1,230 MOSFETs whose models carry a body-resistance network, and their evaluation takes three
 quarters of the processor time, about 7.6 ms a Newton iteration. The gain bench is the largest part,
 because each of its 30 samples runs three conversions of the whole analog top with the real sub-ADC as
@@ -249,9 +252,9 @@ Attempts, each measured on one run:
 A profile of one gain sample at the slow corner (7,744 accepted and 2,319 rejected points, 37,192
 Newton iterations, 6,789 circuit equations) showed that two thirds of its points fell in the track
 phases after each reset, where the sequencer refreshes the CMFB every few cycles; that gave the
-back-to-back attempt. The converter run at one corner took 17.0 to 17.7 min on one thread in the run of
-80754f2, within its 20-minute target on this machine, and 26.2 to 26.5 min on the machine that landed
-34d0b19.
+back-to-back attempt. The converter run at one corner took 16.9 to 17.7 min on one thread in the run of
+80754f2 and 20.3 to 21.6 min in that of c149368 on the same machine, about its 20-minute target, and
+26.2 to 26.5 min on the machine that landed 34d0b19.
 
 ## Using it
 
