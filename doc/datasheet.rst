@@ -676,7 +676,7 @@ mirror mismatch gives a standard deviation of about 7 mV there (design notes, Ou
 by mismatch). The thresholds through the amplifier path are judged at output common modes of 0.70 and
 0.85 V, which take in both cases.
 
-CI does not meet its own budget of 180 core-minutes on every run (179 to 231 in the runs of commits
-80754f2, 4a8ee21 and c149368 on one machine, see the README, Run time), and one converter run at one
+CI does not meet its own budget of 180 core-minutes on every run (179 to 245 in the runs of commits
+80754f2 to 78c7608 on one machine, see the README, Run time), and one converter run at one
 corner has taken more than its target of 20 minutes on one thread (20.3 to 21.6 min in the run of
 c149368). The item stands in ``signoff/pending``.

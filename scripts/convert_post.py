@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import runs  # noqa: E402
+from model import biera_model, runs  # noqa: E402
 
 LSB = 2.0 / 1024
 CONVERSIONS = 18
@@ -18,9 +18,6 @@ INSTANTS = (2, 3, 4)
 FIRST_EDGE_NS, PERIOD_NS = 1000.0, 5000.0
 
 REFERENCES = ["p_refp", "p_refn", "p_ladp", "p_ladn", "p_vcm", "p_vcmi"]
-
-# rebuild weights of biera_ctrl, in units of 2^-14 V
-WEIGHTS = (2048, 359, 63, 11)
 
 
 class BenchError(Exception):
@@ -46,7 +43,7 @@ def code_line(line):
             or words[4] not in ("0", "1") or not all(re.fullmatch(r"[0-7]", word) for word in words[5:])):
         raise BenchError(f"unreadable code line: {line!r}")
     found = CodeLine(int(words[1]), int(words[2]), int(words[3]), words[4] == "1", tuple(int(word) for word in words[5:]))
-    if found.estimate != sum(weight * (2 * ones - 7) for weight, ones in zip(WEIGHTS, found.ones)):
+    if found.estimate != biera_model.rebuild(found.ones)[0]:
         raise BenchError(f"estimate {found.estimate} is not the rebuild of decisions {found.ones}: {line!r}")
     return found
 

@@ -12,8 +12,10 @@ INSTANTS = (2, 3, 4)
 
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from convert_post import BenchError, code_line, runs  # noqa: E402
+from convert_post import BenchError, code_line  # noqa: E402
+from model import runs  # noqa: E402
 
 
 def parse(text):

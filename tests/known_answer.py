@@ -11,20 +11,31 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
-def run(bench, ideal, folder, name, values, drop=None):
-    """ngspice's output for the ideal circuit with the given values, less its lines that start with drop."""
+def ngspice(folder, name, deck):
+    """(exit code, output) of ngspice in batch mode on the deck text, written to folder/name.sp."""
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is needed")
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout + done.stderr
+
+
+def run(bench, ideal, folder, name, values, drop=None, own=None):
+    """ngspice's output for the ideal circuit with the given values, less its lines that start with drop.
+
+    own picks circuit lines of the bench itself, by their first word, that the ideal circuit keeps.
+    """
     text = bench.read_text()
     circuit = ideal.read_text()
+    if own:
+        circuit += "\n".join(line for line in text[:text.index("\n.control")].split("\n")[1:]
+                             if line.split()[:1] and own(line.split()[0])) + "\n"
     if drop:
         circuit = "\n".join(line for line in circuit.split("\n") if not line.startswith(drop))
     parameters = [line for line in text.split("\n") if re.match(r"\.(cs)?param\s", line)]
     control = text[text.index("\n.control") + 1:text.index("\n.endc") + 6]
     known = ".param " + " ".join(f"{key}={value}" for key, value in values.items())
-    (folder / f"{name}.sp").write_text("\n".join([circuit, *parameters, known, control, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    return done.stdout + done.stderr
+    return ngspice(folder, name, "\n".join([circuit, *parameters, known, control, ".end", ""]))[1]
 
 
 def figures(text):

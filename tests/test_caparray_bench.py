@@ -1,8 +1,6 @@
 """Capacitor array bench: the whole deck, sources and control section, around an ideal biera_caparray of known capacitors."""
 
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "core_caparray.sp"
 IDEAL = ROOT / "tests" / "cases" / "caparray_bench" / "ideal.sp"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
+import known_answer  # noqa: E402
 from model import runs  # noqa: E402
 
 HALVES = ("ap", "an", "bp", "bn")
@@ -32,16 +32,12 @@ def values_of(changes):
 
 def run(tmp_path, changes=None, array=True):
     """(exit code, log) of the bench with the ideal array; without it, the bench alone."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is needed")
     bench = BENCH.read_text()
     known = ".param " + " ".join(f"{key}={value}" for key, value in (changes or {}).items())
     # the last .param wins, and ngspice loses one of several parameters defined twice unless more follow
     spare = ".param " + " ".join(f"spare{number}=0" for number in range(100))
     parts = [bench[:bench.rindex("\n.end")], IDEAL.read_text() if array else "", known, spare, ".end", ""]
-    (tmp_path / "known.sp").write_text("\n".join(parts))
-    done = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    return done.returncode, done.stdout + done.stderr
+    return known_answer.ngspice(tmp_path, "known", "\n".join(parts))
 
 
 def figures(tmp_path, changes=None):

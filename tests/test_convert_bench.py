@@ -131,7 +131,6 @@ BLOCK_FIGURES |= {f"cs_{half}_ff": 1128.6 for half in ("ap", "an", "bp", "bn")}
 BLOCK_FIGURES |= {f"seg{index}_{half}_ff": 158.0 + 0.1 * index for half in ("ap", "an", "bp", "bn") for index in range(7)}
 INPUTS = [0.0, 0.0, -0.95, 0.95, -0.823333, 0.823333, -0.696667, 0.696667, -0.57, 0.57,
           -0.443333, 0.443333, -0.316667, 0.316667, -0.19, 0.19, -0.063333, 0.063333]
-WEIGHTS = (2048, 359, 63, 11)
 
 
 def block_logs():
@@ -151,9 +150,8 @@ def model_decisions():
 def converter_log(decisions):
     post = bench.post
     lines = ["Doing analysis at TEMP = 27.000000"]
-    for number, ones in enumerate(decisions, start=1):
-        estimate = sum(weight * (2 * int(count) - 7) for weight, count in zip(WEIGHTS, ones))
-        code = min(max(((estimate + 16) >> 5) + 512, 0), 1023)
+    estimates, codes = biera_model.rebuild(decisions)
+    for number, (ones, estimate, code) in enumerate(zip(decisions, estimates, codes), start=1):
         time_ps = int((post.FIRST_EDGE_NS + post.PERIOD_NS * (number + 1) + 50) * 1000)
         lines.append(f"biera_code {code} {estimate} {time_ps} 0 " + " ".join(str(int(count)) for count in ones))
     lines += [f"vin{number} = {volts:.6e}" for number, volts in enumerate(INPUTS)]

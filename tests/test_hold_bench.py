@@ -17,12 +17,7 @@ import known_answer  # noqa: E402
 
 def run(tmp_path, drop=None, **values):
     text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop)
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return text, figures
+    return text, known_answer.figures(text)
 
 
 def residue(error_lsb, base=0.4275):

@@ -19,10 +19,7 @@ import known_answer  # noqa: E402
 
 
 def run(tmp_path, drop=None, **values):
-    own = [line for line in BENCH.read_text().split("\n") if line.split()[:1] == ["vgain"]]
-    circuit = tmp_path / "circuit.sp"
-    circuit.write_text(IDEAL.read_text() + "\n".join(own) + "\n")
-    text = known_answer.run(BENCH, circuit, tmp_path, "known", values, drop)
+    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop, own=lambda word: word == "vgain")
     return text, known_answer.figures(text)
 
 

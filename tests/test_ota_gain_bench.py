@@ -20,11 +20,8 @@ REPLACED = (".include", ".param", "xbias")
 
 
 def run(tmp_path, drop=None, **values):
-    text = BENCH.read_text()
-    own = [line for line in text[:text.index("\n.control")].split("\n")[1:] if not line.startswith(REPLACED)]
-    circuit = tmp_path / "circuit.sp"
-    circuit.write_text(IDEAL.read_text() + "\n".join(own) + "\n")
-    text = known_answer.run(BENCH, circuit, tmp_path, "known", values, drop)
+    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop,
+                            own=lambda word: not word.startswith(REPLACED))
     return text, known_answer.figures(text)
 
 

@@ -25,10 +25,7 @@ KNOBS = dict(vos=0.0, cm=0.0, dm_gain=1e6, dm_fu=FU_60, cm_gain=1e4, cm_fu=FU_45
 
 
 def run(tmp_path, drop=None, **values):
-    own = [line for line in BENCH.read_text().split("\n") if line.split()[:1] and line.split()[0] in OWN_LINES]
-    circuit = tmp_path / "circuit.sp"
-    circuit.write_text(IDEAL.read_text() + "\n".join(own) + "\n")
-    text = known_answer.run(BENCH, circuit, tmp_path, "known", KNOBS | values, drop)
+    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", KNOBS | values, drop, own=OWN_LINES.__contains__)
     return text, known_answer.figures(text)
 
 

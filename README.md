@@ -198,7 +198,8 @@ core-minutes, so the machine sets much of the figure. The run of commit 4a8ee21,
 known-answer tests and the start-up bench's live-bias window, with nothing else on the machine, took
 1,404 s and 179.4 core-minutes, and the run of commit c149368, which changes only documents, took
 1,803 s and 231.3 core-minutes with nothing else on the machine, every bench 25 to 30 % slower than in
-the run before it. Every figure of both configurations was the same in all three runs. By bench, from
+the run before it, and that of commit 78c7608, also documents only, 1,919 s and 244.6 core-minutes.
+Every figure of both configurations was the same in all four runs. By bench, from
 each run's start and end in the run of 80754f2, with the run of eab494c beside it:
 
 | Bench | Runs | Minutes a run in CI | Core-minutes | Core-minutes, eab494c |
@@ -223,7 +224,7 @@ that much. No saving that keeps every figure was found to pay for the offset run
 settle deck's points lie in its CMFB warm-up, whose shortening moves the settle figure (see the
 attempts below), and the convert bench's settle block run is what gives the model its settling error.
 
-The same work took 23 to 30 minutes of wall time and 179 to 231 core-minutes on this machine, which
+The same work took 23 to 32 minutes of wall time and 179 to 245 core-minutes on this machine, which
 straddles the 30-minute aim and passes the 180 core-minutes that would fit a 2-core machine's 120
 minutes, and the machine that landed eab494c took 36 minutes for it, so the item stays in
 `signoff/pending`. The time goes into the transistor models: the converter
