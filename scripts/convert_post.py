@@ -48,29 +48,41 @@ def code_line(line):
     return found
 
 
+def conversion_lines(text, first_edge_ns, numbers):
+    """The sequencer's code lines keyed by conversion, counted from the edge that starts conversion 0.
+
+    The code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1. A code for
+    the warm-up conversion 0, for a conversion outside numbers, a second code for one conversion and
+    a code outside 0 to 1023 fail.
+    """
+    lines = {}
+    for line in text.splitlines():
+        if not line.startswith("biera_code"):
+            continue
+        found = code_line(line)
+        number = math.floor((found.time_ps / 1000 - first_edge_ns) / PERIOD_NS) - 1
+        if number == WARM_UP:
+            raise BenchError("a code was flagged valid for the warm-up conversion")
+        if number not in numbers:
+            raise BenchError(f"a code at {found.time_ps} ps belongs to no conversion of the bench")
+        if number in lines:
+            raise BenchError(f"two codes for conversion {number}")
+        if not 0 <= found.code <= 1023:
+            raise BenchError(f"code {found.code} out of range")
+        lines[number] = found
+    return lines
+
+
 def parse(text):
     """(codes, inputs, delivered powers, output common-mode errors, overrange flags, code lines) from the log.
 
     Codes, inputs, overrange flags and code lines are keyed by conversion, powers by source, and
     common-mode errors by (conversion, sub-ADC sampling instant 2 to 4).
     """
-    codes, inputs, powers, common_mode, overrange, lines = {}, {}, {}, {}, {}, {}
-    for line in text.splitlines():
-        if line.startswith("biera_code"):
-            found = code_line(line)
-            # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
-            number = math.floor((found.time_ps / 1000 - FIRST_EDGE_NS) / PERIOD_NS) - 1
-            if number == WARM_UP:
-                raise BenchError("a code was flagged valid for the warm-up conversion")
-            if not 0 < number < CONVERSIONS:
-                raise BenchError(f"a code at {found.time_ps} ps belongs to no conversion of the bench")
-            if number in codes:
-                raise BenchError(f"two codes for conversion {number}")
-            if not 0 <= found.code <= 1023:
-                raise BenchError(f"code {found.code} out of range")
-            codes[number] = found.code
-            overrange[number] = found.overrange
-            lines[number] = found
+    inputs, powers, common_mode = {}, {}, {}
+    lines = conversion_lines(text, FIRST_EDGE_NS, range(1, CONVERSIONS))
+    codes = {number: found.code for number, found in lines.items()}
+    overrange = {number: found.overrange for number, found in lines.items()}
     for name, word, line in runs.figure_lines(text):
         match = re.fullmatch(r"vin(\d+)|ocm(\d+)_(\d)|p_\w+", name)
         if not match:

@@ -1,12 +1,10 @@
 """Figures of the power-up bench, from its ngspice log: the first two valid codes and the output common mode."""
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
-PERIOD_NS = 5000.0
 CONVERSIONS = (1, 2)
 INSTANTS = (2, 3, 4)
 
@@ -14,7 +12,7 @@ INSTANTS = (2, 3, 4)
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from convert_post import BenchError, code_line  # noqa: E402
+from convert_post import BenchError, conversion_lines  # noqa: E402
 from model import runs  # noqa: E402
 
 
@@ -33,19 +31,7 @@ def parse(text):
         raise BenchError("the log gives no single release_us")
     release_ns = 1000 * release[0]
 
-    codes = {}
-    for line in text.splitlines():
-        if line.startswith("biera_code"):
-            found = code_line(line)
-            # the code of conversion j is shown on the edge that ends cycle 0 of conversion j + 1
-            number = math.floor((found.time_ps / 1000 - release_ns) / PERIOD_NS) - 1
-            if number == 0:
-                raise BenchError("a code was flagged valid for the warm-up conversion")
-            if number not in CONVERSIONS:
-                raise BenchError(f"a code at {found.time_ps} ps belongs to no conversion of the bench")
-            if number in codes:
-                raise BenchError(f"two codes for conversion {number}")
-            codes[number] = found.code
+    codes = {number: found.code for number, found in conversion_lines(text, release_ns, CONVERSIONS).items()}
     return codes, common_mode, release_ns
 
 

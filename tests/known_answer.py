@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 
 def ngspice(folder, name, deck):
@@ -49,3 +50,17 @@ def figures(text):
         except runs.FigureError:
             continue
     return found
+
+
+def deck(bench, case, own=None, fixed=None):
+    """A runner of benches/<bench> on tests/cases/<case>/ideal.sp.
+
+    It takes (folder, drop=None, **values), the values over fixed, and gives (output, figures).
+    """
+
+    def measure(folder, drop=None, **values):
+        text = run(ROOT / "benches" / bench, ROOT / "tests" / "cases" / case / "ideal.sp", folder, "known",
+                   (fixed or {}) | values, drop, own)
+        return text, figures(text)
+
+    return measure

@@ -7,8 +7,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "gain.sp"
-IDEAL = ROOT / "tests" / "cases" / "gain_bench" / "ideal.sp"
 GAIN_MIN = 5.6715
 GAIN_MAX = 5.7285
 sys.path.insert(0, str(ROOT / "tests"))
@@ -16,9 +14,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import known_answer  # noqa: E402
 
 
-def run(tmp_path, drop=None, **values):
-    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop)
-    return text, known_answer.figures(text)
+run = known_answer.deck("gain.sp", "gain_bench")
 
 
 def failed(text):

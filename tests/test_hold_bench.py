@@ -7,17 +7,13 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "hold.sp"
-IDEAL = ROOT / "tests" / "cases" / "hold_bench" / "ideal.sp"
 LSB_V = 2.0 / 1024
 sys.path.insert(0, str(ROOT / "tests"))
 
 import known_answer  # noqa: E402
 
 
-def run(tmp_path, drop=None, **values):
-    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop)
-    return text, known_answer.figures(text)
+run = known_answer.deck("hold.sp", "hold_bench")
 
 
 def residue(error_lsb, base=0.4275):

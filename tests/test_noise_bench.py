@@ -8,8 +8,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "noise.sp"
-IDEAL = ROOT / "tests" / "cases" / "noise_bench" / "ideal.sp"
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 BAND_HZ = (1, 1e9)
@@ -18,9 +16,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import known_answer  # noqa: E402
 
 
-def run(tmp_path, drop=None, **values):
-    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop, own=lambda word: word == "vgain")
-    return text, known_answer.figures(text)
+run = known_answer.deck("noise.sp", "noise_bench", own=lambda word: word == "vgain")
 
 
 def filtered_noise_uv(resistance, capacitance):

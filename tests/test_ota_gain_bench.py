@@ -8,8 +8,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "core_ota_gain.sp"
-IDEAL = ROOT / "tests" / "cases" / "ota_gain_bench" / "ideal.sp"
 LIMIT_DB = 80.0
 sys.path.insert(0, str(ROOT / "tests"))
 
@@ -19,10 +17,7 @@ import known_answer  # noqa: E402
 REPLACED = (".include", ".param", "xbias")
 
 
-def run(tmp_path, drop=None, **values):
-    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop,
-                            own=lambda word: not word.startswith(REPLACED))
-    return text, known_answer.figures(text)
+run = known_answer.deck("core_ota_gain.sp", "ota_gain_bench", own=lambda word: not word.startswith(REPLACED))
 
 
 def db(gain):

@@ -8,8 +8,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "powerup.sp"
-IDEAL = ROOT / "tests" / "cases" / "powerup_deck" / "ideal.sp"
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tests"))
 
@@ -17,9 +15,7 @@ import known_answer  # noqa: E402
 import powerup_post as post  # noqa: E402
 
 
-def run(tmp_path, drop=None, **values):
-    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop)
-    return text, known_answer.figures(text)
+run = known_answer.deck("powerup.sp", "powerup_deck")
 
 
 def test_bias_current_and_its_rise(tmp_path):

@@ -8,8 +8,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "stability.sp"
-IDEAL = ROOT / "tests" / "cases" / "stability_bench" / "ideal.sp"
 OWN_LINES = ("vdmp", "vdmn", "idmp", "idmn", "einp", "einn", "egate", "linp", "linn", "lgate")
 BETA = 0.2
 F2 = 8e6
@@ -24,9 +22,7 @@ KNOBS = dict(vos=0.0, cm=0.0, dm_gain=1e6, dm_fu=FU_60, cm_gain=1e4, cm_fu=FU_45
              dm_turns=0, cm_turns=0)
 
 
-def run(tmp_path, drop=None, **values):
-    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", KNOBS | values, drop, own=OWN_LINES.__contains__)
-    return text, known_answer.figures(text)
+run = known_answer.deck("stability.sp", "stability_bench", own=OWN_LINES.__contains__, fixed=KNOBS)
 
 
 def crossover(fu, f2):

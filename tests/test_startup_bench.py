@@ -8,8 +8,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "startup.sp"
-IDEAL = ROOT / "tests" / "cases" / "startup_bench" / "ideal.sp"
 LIMIT_US = 10.0
 STEP_US = 0.03
 sys.path.insert(0, str(ROOT / "tests"))
@@ -17,9 +15,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import known_answer  # noqa: E402
 
 
-def run(tmp_path, drop=None, **values):
-    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop)
-    return text, known_answer.figures(text)
+run = known_answer.deck("startup.sp", "startup_bench")
 
 
 def settled_us(start_us, tau_us):

@@ -7,8 +7,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "thresholds.sp"
-IDEAL = ROOT / "tests" / "cases" / "thresholds_bench" / "ideal.sp"
 LIMIT_MV = 30
 RESOLUTION_MV = 1.0
 sys.path.insert(0, str(ROOT / "tests"))
@@ -16,10 +14,12 @@ sys.path.insert(0, str(ROOT / "tests"))
 import known_answer  # noqa: E402
 
 
+measure = known_answer.deck("thresholds.sp", "thresholds_bench")
+
+
 def run(tmp_path, errors_mv, drop=None, **values):
     values.update({f"error{index}": error / 1000 for index, error in errors_mv.items()})
-    text = known_answer.run(BENCH, IDEAL, tmp_path, "known", values, drop)
-    return text, known_answer.figures(text)
+    return measure(tmp_path, drop, **values)
 
 
 def check(figures, errors_mv):
