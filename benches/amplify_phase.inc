@@ -174,7 +174,7 @@ xshort outp outn 0 vdd vdd 0 biera_tgate wn=2 wp=4
 
 * sub-adc tracking the output
 xsub vdd 0 vinp vinn outp outn vladp vladn vcm 0 vdd vdd vdd 0 0
-+ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 biera_subadc
++ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 0 biera_subadc
 
 * wire estimates
 cw_outp outp 0 40f

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 0.8
 vcmi vcmi 0 0.4
 
-xbias vdd 0 ibias biera_bias
+xbias vdd 0 ibias 0 vdd biera_bias
 xdut vdd 0 inp inn outp outn vcm ibias cm_share cm_share_b cm_charge cm_charge_b biera_ota
 
 * 20 refreshes of the cmfb at the converter's 50 ns cycle, then held as in an amplify phase

@@ -26,7 +26,7 @@ rinn vinn_s vinn 1k
 * amplifier and cmfb as in the stability bench, with vgain in series with one input for the noise gain
 xamp vdd 0 amp_inp ainn outp outn ibias gate vref biera_ota_core
 xcmfb vdd 0 outp outn vcm vref gate 0 vdd vdd 0 biera_ota_cmfb
-xbias vdd 0 ibias biera_bias
+xbias vdd 0 ibias 0 vdd biera_bias
 vgain amp_inp ainp dc 0 ac 1
 
 * dc operating point only: the inductors stand open above 1 hz and hold the charge state

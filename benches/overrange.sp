@@ -41,6 +41,10 @@ rmark mark 0 1meg
 
 vrst rst_n 0 pwl(0 0 30n 0 31n {vdd})
 
+* 200 ks/s, enabled
+vlp lp 0 0
+ven en 0 {vdd}
+
 * input through 1 kohm a side, each side inside the rails up to 1.6 v differential
 vinp_src vinp_s 0 pwl(0 {vcmin+vfirst/2} {tswitch} {vcmin+vfirst/2} {tswitch+10n} {vcmin+vnext/2})
 vinn_src vinn_s 0 pwl(0 {vcmin-vfirst/2} {tswitch} {vcmin-vfirst/2} {tswitch+10n} {vcmin-vnext/2})
@@ -52,7 +56,7 @@ xlogic clk rst_n cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
 + a_hi0 a_hi1 a_hi2 a_hi3 a_hi4 a_hi5 a_hi6 a_lo0 a_lo1 a_lo2 a_lo3 a_lo4 a_lo5 a_lo6
 + b_top b_amp b_cfr b_out b_park b_xv
 + b_hi0 b_hi1 b_hi2 b_hi3 b_hi4 b_hi5 b_hi6 b_lo0 b_lo1 b_lo2 b_lo3 b_lo4 b_lo5 b_lo6
-+ amp_rst out_short cm_share cm_charge mux_in mux_out c_gate c_sig c_tap strobe
++ amp_rst out_short cm_share cm_charge mux_in mux_out c_gate c_sig c_tap strobe lp en amp_pd lad_pd
 + vdd 0 biera_logic
 
 * comparator latches start low rather than at their mid-rail balance point
@@ -64,7 +68,7 @@ xdut vdd 0 vinp vinn vrefp vrefn vladp vladn vcm vcmi
 + b_top b_amp b_cfr b_out b_park b_xv
 + b_hi0 b_hi1 b_hi2 b_hi3 b_hi4 b_hi5 b_hi6 b_lo0 b_lo1 b_lo2 b_lo3 b_lo4 b_lo5 b_lo6
 + amp_rst out_short cm_share cm_charge mux_in mux_out c_gate c_sig c_tap strobe
-+ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
++ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 amp_pd lad_pd
 + biera_analog
 
 .option klu

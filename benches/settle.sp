@@ -73,7 +73,7 @@ vc_sig c_sig 0 pwl(0 {vdd} {tb+51*tc} {vdd} {tb+51*tc+1n} {0} {tb+55*tc} {0} {tb
 vc_tap c_tap 0 pwl(0 {0} {tb+52*tc} {0} {tb+52*tc+1n} {vdd} {tb+54*tc} {vdd} {tb+54*tc+1n} {0})
 vstrobe strobe 0 pwl(0 {0} {tb+53*tc} {0} {tb+53*tc+1n} {vdd} {tb+54*tc} {vdd} {tb+54*tc+1n} {0})
 
-xbias vdd 0 ibias biera_bias
+xbias vdd 0 ibias 0 vdd biera_bias
 xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias outp outn
 + a_vin a_top a_amp a_cfr 0 0 a_xv
 + hi hi hi hi 0 0 0 0 0 0 0 hi hi hi
@@ -81,7 +81,7 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias outp outn
 + 0 0 0 0 0 0 0 preload preload preload preload preload preload preload
 + amp_rst out_short cm_share cm_charge biera_mdac
 xsub vdd 0 vinp vinn outp outn vladp vladn vcm mux_in mux_out c_gate c_sig c_tap strobe
-+ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 biera_subadc
++ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 0 biera_subadc
 
 .control
 set num_threads=1

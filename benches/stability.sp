@@ -29,7 +29,7 @@ rinn vinn_s vinn 1k
 * amplifier split at its outputs, with the cmfb on the network side so that one probe breaks both common-mode paths
 xamp vdd 0 ainp ainn aop aon ibias gate vref biera_ota_core
 xcmfb vdd 0 outp outn vcm vref gate 0 vdd vdd 0 biera_ota_cmfb
-xbias vdd 0 ibias biera_bias
+xbias vdd 0 ibias 0 vdd biera_bias
 
 * probe between the amplifier and the network
 vdmp outp aop dc 0 ac 0.5

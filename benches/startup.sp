@@ -11,7 +11,7 @@ rcm vcm_s vcm 50
 rcmi vcmi_s vcmi 50
 
 * the amplifier is the load, its cmfb held static; a zero-volt source reads the bias current
-xbias vdd 0 ibias_b biera_bias
+xbias vdd 0 ibias_b 0 vdd biera_bias
 vsense ibias_b ibias 0
 xota vdd 0 vcmi vcmi outp outn vcm ibias 0 vdd vdd 0 biera_ota
 
@@ -22,7 +22,7 @@ vcmi2_src vcmi2_s 0 pwl(0 0 1u 0 {1u+tslow} 0.4)
 rcm2 vcm2_s vcm2 50
 rcmi2 vcmi2_s vcmi2 50
 
-xbias2 vdd2 0 ibias2_b biera_bias
+xbias2 vdd2 0 ibias2_b 0 vdd2 biera_bias
 vsense2 ibias2_b ibias2 0
 xota2 vdd2 0 vcmi2 vcmi2 outp2 outn2 vcm2 ibias2 0 vdd2 vdd2 0 biera_ota
 

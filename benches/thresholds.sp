@@ -11,7 +11,7 @@ biera sub-adc thresholds, one comparator brought to its threshold in each of sev
 .csparam tc={tc} track={track} t0={t0} win={win} vincm={vincm} ocm={ocm} path={path} supply={vdd}
 
 xdut vdd vss vinp vinn outp outn vladp vladn vcm mux_in mux_out c_gate c_sig c_tap strobe
-+ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 biera_subadc
++ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 0 biera_subadc
 
 * supplies and references
 vsup vdd 0 {vdd}

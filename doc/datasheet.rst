@@ -98,6 +98,13 @@ Pins
    * - cmp[6:0]
      - out
      - Comparator decisions, thermometer coded, comparator 0 at the lowest threshold.
+   * - amp_pd
+     - in
+     - High stops the bias cell and with it the amplifier. While it is high, b_out and b_park
+       together hold the amplifier outputs at vcm.
+   * - lad_pd
+     - in
+     - High opens the ladder at both ends, so it draws no current from vladp.
 
 .. list-table:: biera_ctrl
    :header-rows: 1
@@ -115,11 +122,21 @@ Pins
    * - cmp[6:0]
      - in
      - Comparator decisions.
+   * - lp
+     - in
+     - High selects 20 kS/s. Passes a two-flop synchroniser and is read between conversions only.
+   * - en
+     - in
+     - Low powers the converter down after the conversion in progress. Passes a two-flop
+       synchroniser. Reads as high from reset until two edges after its release.
    * - phase controls
      - out
      - Track, top-plate, amplify, DAC, park and Cf reset lines for arrays A and B; amplifier input
        reset and output short; multiplexer select; comparator sample, signal, tap and strobe; CMFB
        refresh. Every control changes right after a rising edge.
+   * - amp_pd, lad_pd
+     - out
+     - Power-down of the bias and amplifier, and of the ladder (see 20 kS/s mode and power-down).
    * - code[9:0]
      - out
      - Output code, 512 at zero input, clamped to 0 and 1023.
@@ -204,6 +221,54 @@ The track after a conversion whose code clamped refreshes the CMFB every four cy
 because a residue that rails pulls the shorted outputs and the CMFB gate below ground in the gaps of
 that conversion. The following conversion is correct and flagged valid. Inputs up to ±1.5 V
 differential, each inside the rails, give codes 1023 and 0 with overrange set.
+
+20 kS/s mode and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With lp high the converter runs from the same 20 MHz clock and idles for 900 cycles after each
+conversion, so that a frame is 1000 cycles (50 µs). While it idles, the counter holds at cycle 0 of the
+next conversion's track. The bias cell, and with it the amplifier, is off (amp_pd), the ladder is open
+at both ends (lad_pd), and the output and park switches of array B together hold the amplifier outputs
+at vcm. Every other control keeps its track value, so array A and the comparators track the input
+throughout. A conversion that follows an idle stretch starts its amplifier with its track, 2.75 µs
+ahead of the first amplification, and refreshes the CMFB every four cycles of that track, as after
+reset. Its ladder joins at cycle 40, 12 cycles ahead of the first tap phase. The sampling instant, the
+decisions and the 2.5 µs latency are those of a 200 kS/s conversion.
+
+With en low the converter idles in the same state from the end of the conversion in progress until en
+rises. Over a long power-down the CMFB capacitors lose their charge, so the conversion after en rises
+is a warm-up, as after reset, and its code is not flagged valid.
+
+lp and en each pass two flip-flops and are read only on the edge that ends a conversion and on every
+idle cycle. A change that reaches the pin before the rising edge that starts cycle 98 takes effect at
+the end of that conversion, and a later one at the end of the next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Change
+     - Takes effect
+     - First code after it
+   * - lp rises
+     - At the end of the conversion in progress. The next conversion starts after 900 idle cycles.
+     - Correct and flagged valid.
+   * - lp falls in a conversion
+     - At its end. The next conversion follows at once.
+     - Correct and flagged valid.
+   * - lp falls while idle
+     - Two edges later the idle stretch ends and a woken conversion starts.
+     - Correct and flagged valid.
+   * - en falls
+     - At the end of the conversion in progress, whose code is valid, or two edges later while idle.
+     - None until en rises.
+   * - en rises
+     - Two edges later a woken conversion starts.
+     - Not flagged valid (warm-up). The next code is correct and flagged valid.
+   * - rst_n released
+     - lp reads as low and en as high until two edges after the release, so conversion 0 always runs
+       at 200 kS/s.
+     - As after reset at 200 kS/s.
 
 Electrical characteristics
 --------------------------

@@ -251,6 +251,71 @@ Flow figures
    reader of the log rejected. The flow's final report gives only the setup slack, so the hold slack
    is read from the flow's metrics of the final stage.
 
+20 kS/s mode and power-down
+---------------------------
+
+Power-cycling at the full clock chosen over a scaled bias
+   Two ways to 20 kS/s were weighed. A bias scaled by ten with a clock slowed by ten keeps every
+   block running, but the amplifier sets its cascode reference and its Miller zero with resistors
+   (xrpc and xrza/xrzb inside the drawn amplifier), so a tenth of the current would need switched
+   resistors in the drawn cell or a second amplifier, and every held charge would have to last ten
+   times longer. At the full clock the converter draws 267.6 µW, 236 µW of it from vdd, nearly all
+   static in the bias and amplifier (127 µA), and 31 µW in the ladder. A conversion needs the
+   amplifier from the first amplification (cycle 55) to the last (95) and the ladder from the first
+   tap phase (52) to the last strobe (98), so a converter that powers both down between conversions
+   and wakes them in the track draws an estimated 236 µW × 0.1 + 31 µW × 0.06 = 25.5 µW at 20 kS/s,
+   leakage aside. The bias wakes fast enough for that: in an exploratory run of the bias cell, the
+   amplifier and its CMFB alone (schematic, not kept), the bias current came within 1 % of its final
+   value 0.43 to 0.53 µs after the power-down was released, against the 2.75 µs between the start of
+   the track and the first amplification. That settled the choice: the bias cell has a power-down,
+   the ladder a switch at each end, and the sequencer idles for 900 cycles after each conversion.
+
+CMFB charge lost at every wake
+   In the same exploratory run, with the outputs held at vcm through the power-down and released at
+   the wake, the output common mode settled 132 to 288 mV below vcm after the wake (slow to fast).
+   While the bias returns, the common-mode reference (vref) lags the PMOS bias, the loop drives the
+   outputs up to about 1.04 V and then down to 10 mV, and the sense capacitors carry that onto the
+   CMFB gate, which reaches −0.42 to −0.52 V. The junctions of its switches conduct there, as in the
+   overrange case above. Holding the outputs for 1 µs past the wake still left them 51 mV low at
+   typical. A woken conversion now refreshes the CMFB every four cycles of its track, as after reset.
+   In the same exploratory deck the output common mode then ended within 0.7 mV of a run without the
+   power-down at the three corners (−7.0 against −6.3 mV at typical). The CMFB gate still goes below
+   ground for a moment at every wake (−0.33 to −0.50 V at slow in the review's runs), and the refresh
+   is what restores its charge.
+
+Milliamperes from vcm after a long power-down
+   While the amplifier is off nothing drives its first-stage outputs but leakage. Over milliseconds
+   they rise until the NMOS second stage conducts, and with array B's switches holding the outputs at
+   vcm, as the sequencer first did through any idle stretch, that stage drew 0.34 mA from vcm after
+   20 ms at typical, and 2.8 mA in the operating point (review finding M1, schematic runs outside
+   CI). In a 45 µs gap the first stage rises only to about 0.15 V. The sequencer now holds the
+   outputs only in a 20 kS/s gap. While en is low they are left to float, the second stage pulls them
+   towards ground and no current flows. The bias cell also grounds the amplifier's bias input while
+   it is off: left to float, that node decayed only in subthreshold and kept the mirrors leaking
+   about 0.3 µA through the second stage into vcm tens of microseconds after the power-down.
+
+Comparator latches balanced in the standby deck's operating point
+   The standby deck starts from an operating point in which every comparator's NAND latch sat
+   balanced at 0.91 V, which drew 0.73 mA at the fast corner and held it through 100 ms of large
+   time steps. A current of 1 mA out of each comparator output for the first 50 µs now sets every
+   latch. The converter decks do not meet this, because the first strobe sets every latch.
+
+A time step too small in a 20 kS/s gap
+   The converter run at 20 kS/s stopped at the typical corner 442.8 µs in, in the idle stretch after
+   conversion 9, with a time step of 2.5 × 10⁻²⁰ s on the supply's branch; slow and fast ran through.
+   With the amplifier's bias input grounded while it sleeps, several of its nodes are held only by
+   leakage. The deck now places 1 TΩ from every node to ground (the rshunt option), which draws about
+   1 pA a volt, and the same run then finished with the same codes as a run without the grounded bias
+   input (mode power 24.60 against 25.07 µW, the difference being the mirrors' leakage into vcm that
+   the grounded input removes).
+
+A frame of 999 cycles
+   The counter held at 0 only while the next cycle was also idle, so the cycle that ended the idle
+   stretch took the counter straight to 1. A woken conversion had no cycle 0 of its own and a frame
+   was 999 cycles. The logic bench's check of the spacing of code_valid at 20 kS/s found it. The
+   counter now holds while the current cycle is idle, so the stretch is exactly 900 cycles and is
+   followed by a whole conversion.
+
 Model
 -----
 

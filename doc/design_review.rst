@@ -412,3 +412,101 @@ and array, which are extracted, unless the row says otherwise.
        offset, the arrays' own output offsets came out between −22.1 and +20.8 mV on A and −17.6 and
        +20.1 mV on B. The same block runs without them (the model as it was, computed from each
        sample's model_parameters.json) part from the transistors by 1, 3, 3, 1, 3, 3 and 2 LSB.
+
+Review of the 20 kS/s mode and the power-down
+---------------------------------------------
+
+The mode was read by one reviewer who had no part in it, from the datasheet's pins and timing, the
+design notes, the sequencer, the bias cell, the sub-ADC and the new benches, with the partial
+converter run at 20 kS/s that existed then. The reviewer worked cases at a wake, at a mode change and
+at the slow and fast corners, and ran small decks of the bias cell, the amplifier with its CMFB, the
+ladder and the sleeping residue stage (schematic, with the drawn amplifier extracted where named),
+and a testbench of the sequencer in Icarus. The converter runs, the logic bench and CI were not run
+by the reviewer. Each finding below is followed by its repair and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - While en is low, nothing drives the amplifier's first-stage outputs but leakage. They rose to
+       0.56 V in 20 ms at typical, the second stage conducted against the switches of array B that
+       held the outputs at vcm, and vcm supplied 0.34 mA (2.8 mA in the operating point of the
+       sleeping stage, 2.3 mA at slow). The 45 µs gap at 20 kS/s was not affected (0.15 V, 55 nA).
+     - serious
+     - The outputs are held only in a 20 kS/s gap and float while en is low, so the second stage
+       pulls them towards ground with no path for current. The bias cell grounds the amplifier's bias
+       input while off. A switch on the first-stage outputs, which the reviewer proposed, would
+       sit inside the drawn amplifier and was not added.
+     - The standby bench (``benches/standby.sp``): the converter 100 ms into a power-down with every
+       control at the sequencer's off level, judged 90 to 100 ms in (row ``standby_power``). The logic
+       bench checks that b_out stays low while en holds the converter off and high in a gap.
+   * - M2
+     - The wake start-up row could not fail: a bias that never started printed 4.25 µs against a limit
+       of 10 µs.
+     - serious
+     - A bias whose final current lies outside 2 to 15 µA, or that runs before the wake, prints
+       99 µs. The limit stays the specification's start-up limit; the 2.75 µs between a wake and the
+       first amplification is judged by the settling row after a wake.
+     - Known-answer tests of the settle-after-wake deck (``tests/test_settle_wake_bench.py``):
+       dead, reversed and never-sleeping bias currents.
+   * - M3
+     - The settle-after-wake deck started from the operating point of the sleeping stage with its
+       outputs free, not from the state that the converter leaves. At slow the deck settled in 306.6 ns
+       with the output common mode 36 mV off, where a run with a converter-like history (running,
+       asleep 10 µs with the outputs held, woken) gave 314.0 ns and +2.4 mV.
+     - minor
+     - The deck now has that history: the converter runs with the fast refresh for 1.5 µs, sleeps
+       10 µs with its outputs held and wakes, and the settling after the wake is judged as before.
+     - Rows ``wake_settle`` and ``wake_startup`` in CI at every corner; the design notes keep the
+       figures of the deck without the history.
+   * - M4
+     - The CMFB gate goes to −0.33 to −0.50 V at every wake, so the junctions of its switches
+       conduct every 50 µs.
+     - minor
+     - None in the circuit: the fast refresh of a woken track restores the charge, as after an
+       overrange. Closing both CMFB phases at once while the bias returns, which the reviewer
+       proposed, forces the outputs against an open common-mode loop and was not tried.
+     - Row ``mode_output_common_mode``: the output common mode where the sub-ADC samples the residues
+       of every woken conversion, within ±10 mV, at every corner.
+   * - M5
+     - An offset that only a woken conversion has would fail no row at slow or fast: the mode-change
+       row was judged at typical alone, and the mode's DC error subtracts the woken zero code.
+     - minor
+     - The mode-change row is judged at every corner. It compares every valid code, both at 200 kS/s
+       and at 20 kS/s, with the 20 kS/s zero code.
+     - Row ``mode_change``.
+   * - M6
+     - A clamped code followed by a gap, and lp falling while idle, were not run on transistors; the
+       ladder taps after a wake were printed but judged by no row.
+     - minor
+     - A row on the taps (±1 mV). After a clamped code a gap changes nothing in the sequence: the
+       woken track refreshes the CMFB every four cycles as after any wake, which the converter run
+       shows for every woken conversion. lp falling in a gap ends it at once.
+     - Row ``mode_taps``. The logic bench checks the fast refresh of every woken conversion and lp
+       falling in a gap. No converter run with an overrange before a gap was made.
+   * - M7
+     - An en pulse shorter than the rest of a conversion is ignored: en low from edge 140 to 143 gave
+       no power-down.
+     - minor
+     - Stated in the datasheet: en is read at the end of a conversion and on idle cycles.
+     - The logic bench's en pulse inside one conversion.
+   * - M8
+     - Standby power at the fast corner is several microwatts (1.47 µA from vdd in the sleeping
+       sub-ADC alone), and the sequencer, whose clock must keep running for en to be read, is not
+       counted.
+     - minor
+     - Stated in the datasheet with the standby bench's slow and fast figures.
+     - The standby bench at slow and fast, printed.
+
+Cases that found nothing wrong: the bias cell starts within 1 % in 0.53 µs at slow and 0.36 µs at fast
+after pd falls, also after 5, 50 and 100 ns pulses of pd; during a 45 µs open stretch the ladder taps
+and the comparators' reference filters float to 0.80 V and are back within 16 µV at the first strobe
+after the ladder joins (fast); the ladder switches move the outer taps in by 2.3 and 3.1 mV at fast;
+a 20 kS/s frame is 1000 cycles, the warm-up after en rises is not flagged valid, and lp falling while
+idle starts a conversion three edges later whose code is valid (sequencer testbench).

@@ -9,8 +9,9 @@ set_clock_transition 1.0 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# comparator decisions and the reset arrive 10 ns after the edge
-set inputs [get_ports {cmp[*] rst_n}]
+# comparator decisions, the reset and the host's mode pins arrive 10 ns after the edge. lp and en
+# pass a synchroniser, so their timing only guards its first flip-flop
+set inputs [get_ports {cmp[*] rst_n lp en}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 $inputs
 set_input_delay -clock clk 10.0 $inputs
 

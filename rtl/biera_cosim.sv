@@ -3,10 +3,10 @@
 // d_cosim wrapper for ngspice: the first listed node is the most significant bit
 // ivlng garbles ports wider than 32 bits, so the outputs are split in three
 module biera_cosim (
-    input  logic [8:0] din,
+    input  logic [10:0] din,
     output logic [25:0] dout0,
     output logic [25:0] dout1,
-    output logic [26:0] dout2
+    output logic [28:0] dout2
 );
 
     logic clk, rst_n;
@@ -17,11 +17,12 @@ module biera_cosim (
     logic [6:0] b_hi, b_lo;
     logic amp_rst, out_short, cm_share, cm_charge;
     logic mux_in, mux_out, c_gate, c_sig, c_tap, strobe;
+    logic lp, en, amp_pd, lad_pd;
     logic [9:0] code;
     logic code_valid, overrange;
     logic [15:0] estimate;
 
-    assign {clk, rst_n, cmp[0], cmp[1], cmp[2], cmp[3], cmp[4], cmp[5], cmp[6]} = din;
+    assign {clk, rst_n, cmp[0], cmp[1], cmp[2], cmp[3], cmp[4], cmp[5], cmp[6], lp, en} = din;
 
     assign dout0 = {
         a_vin, a_top, a_amp, a_cfr, a_out, a_park, a_xv, a_hi[0], a_hi[1], a_hi[2], a_hi[3], a_hi[4],
@@ -39,13 +40,15 @@ module biera_cosim (
         code[1], code[2], code[3], code[4], code[5], code[6], code[7], code[8], code[9], code_valid, overrange,
         estimate[0], estimate[1], estimate[2], estimate[3], estimate[4], estimate[5], estimate[6],
         estimate[7], estimate[8], estimate[9], estimate[10], estimate[11], estimate[12], estimate[13],
-        estimate[14], estimate[15]
+        estimate[14], estimate[15], amp_pd, lad_pd
     };
 
     biera_ctrl ctrl (
         .clk(clk),
         .rst_n(rst_n),
         .cmp(cmp),
+        .lp(lp),
+        .en(en),
         .a_vin(a_vin),
         .a_top(a_top),
         .a_amp(a_amp),
@@ -73,6 +76,8 @@ module biera_cosim (
         .c_sig(c_sig),
         .c_tap(c_tap),
         .strobe(strobe),
+        .amp_pd(amp_pd),
+        .lad_pd(lad_pd),
         .code(code),
         .code_valid(code_valid),
         .overrange(overrange),

@@ -4,6 +4,8 @@ module biera_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [6:0]  cmp,
+    input  logic        lp,
+    input  logic        en,
 
     output logic        a_vin,
     output logic        a_top,
@@ -32,6 +34,8 @@ module biera_ctrl (
     output logic        c_sig,
     output logic        c_tap,
     output logic        strobe,
+    output logic        amp_pd,
+    output logic        lad_pd,
 
     output logic [9:0]  code,
     output logic        code_valid,
@@ -40,6 +44,10 @@ module biera_ctrl (
 );
 
     localparam int CYCLES = 100;
+    // idle cycles after each conversion at 20 kS/s, so that a frame is 1000 cycles of the 20 MHz clock
+    localparam int GAP = 900;
+    // a woken ladder joins this many cycles into the track, 12 cycles ahead of the first tap phase
+    localparam int LADDER_WAKE = 40;
 
     // step weights, round(2^14 * 0.125 / 5.70^(k-1))
     localparam logic signed [15:0] K1 = 16'sd2048;
@@ -51,7 +59,52 @@ module biera_ctrl (
     logic [6:0] d1, d2, d3, d4;
     logic       sampled, warm;
 
-    assign next = (cycle == 7'(CYCLES - 1)) ? 7'd0 : cycle + 7'd1;
+    // lp and en come from the host, so each passes two flip-flops. after reset they read as
+    // 200 kS/s and enabled, so that a host that ties them gets the sequence of the plain converter
+    logic [1:0] lp_sync, en_sync;
+    logic       lp_s, en_s;
+    assign lp_s = lp_sync[1];
+    assign en_s = en_sync[1];
+
+    // between conversions the sequencer idles with the counter at 0, the track's first cycle:
+    // gap counts the idle cycles left in a 20 kS/s frame, off holds while en is low. woke marks a
+    // conversion that follows an idle stretch, whose amplifier and ladder wake in its track
+    logic [9:0] gap, gap_n;
+    logic       off, off_n, woke, woke_n;
+    logic       idle, idle_n, ending;
+    assign idle = off || (gap != 10'd0);
+    assign ending = (cycle == 7'(CYCLES - 1)) && !idle;
+
+    // lp and en are read only where no conversion is in progress: at the edge that ends one, and
+    // on every idle cycle
+    always_comb begin
+        gap_n  = gap;
+        off_n  = off;
+        woke_n = woke;
+        if (ending) begin
+            woke_n = 1'b0;
+            if (!en_s)
+                off_n = 1'b1;
+            else if (lp_s)
+                gap_n = 10'(GAP);
+        end else if (idle) begin
+            if (!en_s) begin
+                off_n = 1'b1;
+                gap_n = 10'd0;
+            end else if (off || !lp_s || gap == 10'd1) begin
+                off_n  = 1'b0;
+                gap_n  = 10'd0;
+                woke_n = 1'b1;
+            end else
+                gap_n = gap - 10'd1;
+        end
+    end
+    assign idle_n = off_n || (gap_n != 10'd0);
+
+    // the counter holds at 0 while idle, so the idle stretch lengthens the track. the hold follows
+    // idle rather than idle_n, so that a conversion after an idle stretch still has its own cycle 0
+    // and a 20 kS/s frame is GAP + CYCLES cycles
+    assign next = (cycle == 7'(CYCLES - 1)) ? 7'd0 : idle ? cycle : cycle + 7'd1;
 
     function automatic logic during(input logic [6:0] n, input int first, input int last);
         return (int'(n) >= first) && (int'(n) <= last);
@@ -86,15 +139,31 @@ module biera_ctrl (
             d4      <= '0;
             sampled <= 1'b0;
             warm    <= 1'b0;
+            lp_sync <= 2'b00;
+            en_sync <= 2'b11;
+            gap     <= '0;
+            off     <= 1'b0;
+            woke    <= 1'b0;
         end else begin
-            cycle <= next;
-            if (next == 7'd54) d1 <= cmp;
-            if (next == 7'd69) d2 <= cmp;
-            if (next == 7'd84) d3 <= cmp;
-            if (next == 7'd99) d4 <= cmp;
-            if (next == 7'd50) sampled <= 1'b1;
-            // the cmfb settles over the first conversion, so its code is not flagged valid
-            if (next == 7'd0 && sampled) warm <= 1'b1;
+            lp_sync <= {lp_sync[0], lp};
+            en_sync <= {en_sync[0], en};
+            gap     <= gap_n;
+            off     <= off_n;
+            woke    <= woke_n;
+            cycle   <= next;
+            if (!idle_n && next == 7'd54) d1 <= cmp;
+            if (!idle_n && next == 7'd69) d2 <= cmp;
+            if (!idle_n && next == 7'd84) d3 <= cmp;
+            if (!idle_n && next == 7'd99) d4 <= cmp;
+            if (!idle_n && next == 7'd50) sampled <= 1'b1;
+            // the cmfb settles over the first conversion, so its code is not flagged valid. a
+            // power-down by en lasts as long as the host likes, and the cmfb capacitors lose their
+            // charge meanwhile, so the conversion after it is a first conversion again
+            if (off_n && !off) begin
+                sampled <= 1'b0;
+                warm    <= 1'b0;
+            end else if (ending && sampled)
+                warm <= 1'b1;
         end
     end
 
@@ -106,8 +175,8 @@ module biera_ctrl (
             overrange  <= 1'b0;
             estimate   <= '0;
         end else begin
-            code_valid <= (next == 7'd0) && warm;
-            if (next == 7'd0 && sampled) begin
+            code_valid <= ending && warm;
+            if (ending && sampled) begin
                 estimate  <= sum;
                 overrange <= clamp;
                 if (offset_code < 16'sd0)
@@ -131,6 +200,7 @@ module biera_ctrl (
             {b_amp, b_out} <= '0;
             {cm_charge, mux_out, c_gate, c_sig, c_tap, strobe} <= '0;
             {a_hi, a_lo, b_hi, b_lo} <= '0;
+            {amp_pd, lad_pd} <= '0;
         end else begin
             a_vin  <= during(next, 97, 99) || during(next, 0, 49);
             a_top  <= during(next, 97, 99) || during(next, 0, 49) || during(next, 67, 79);
@@ -144,7 +214,10 @@ module biera_ctrl (
             b_cfr  <= during(next, 82, 99) || during(next, 0, 68);
             b_park <= during(next, 82, 99) || during(next, 0, 53);
             b_xv   <= during(next, 70, 99) || during(next, 0, 53);
-            b_out  <= during(next, 55, 65);
+            // in a 20 kS/s gap b's output and park switches together hold the sleeping amplifier's
+            // outputs at vcm. not while en is low: over milliseconds the first stage leaks up until
+            // the second stage conducts, and it would then draw milliamperes from vcm
+            b_out  <= during(next, 55, 65) || (idle_n && !off_n);
             b_amp  <= during(next, 70, 80);
 
             // dac levels of the amplifying array, from the decision just registered
@@ -161,7 +234,11 @@ module biera_ctrl (
             // rails pulls the shorted outputs and the cmfb gate below ground in the gaps, where the
             // switch junctions take charge off the held plates, so the track after a clamped code
             // refreshes them the same way
-            if ((!sampled || (next == 7'd0 ? clamp : overrange)) && during(next, 0, 47)) begin
+            //
+            // a woken amplifier comes up with its cmfb capacitors off by up to 0.3 v, because its
+            // outputs swing to ground while the bias returns, so a woken conversion refreshes them the
+            // same way from its first track cycle
+            if ((!sampled || woke_n || (ending ? clamp : overrange)) && during(next, 0, 47)) begin
                 cm_share  <= next[1:0] == 2'd0;
                 cm_charge <= next[1:0] == 2'd2;
             end else begin
@@ -176,6 +253,11 @@ module biera_ctrl (
             c_sig   <= during(next, 0, 49) || during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
             c_tap   <= during(next, 52, 53) || during(next, 67, 68) || during(next, 82, 83) || during(next, 97, 98);
             strobe  <= (next == 7'd53) || (next == 7'd68) || (next == 7'd83) || (next == 7'd98);
+
+            // power-down while idle; a woken conversion starts its amplifier with the track, 2.75 us
+            // ahead of the first amplification, and its ladder 12 cycles ahead of the first tap phase
+            amp_pd <= idle_n;
+            lad_pd <= idle_n || (woke_n && int'(next) < LADDER_WAKE);
         end
     end
 

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import convert_lp_post as post_lp  # noqa: E402
 import convert_post as post  # noqa: E402
 
 NGSPICE = "ngspice"
@@ -32,6 +33,11 @@ BLOCKS = {
     "offset": ("benches/offset.sp", []),
 }
 CONVERTER = ("benches/convert.sp", ["span_v"])
+
+# 20 kS/s: the converter run, and the settle run after a wake, whose error at the sampling edge
+# takes the place of the steady settle run's in the mode's model
+CONVERTER_LP = "benches/convert_lp.sp"
+WAKE = ("benches/settle_wake.sp", ["settle_error_ppm", "settle_ns", "step_v", "bias_wake_us", "out_cm_error_mv"])
 
 
 class RunError(Exception):
@@ -197,16 +203,20 @@ def main(environment):
     cells = [line.split()[1] for line in Path(environment["SIGNOFF_NETLIST"]).read_text(errors="replace").split("\n")
              if line.lower().startswith(".subckt ")]
 
-    # the converter runs on one thread while the block runs follow each other on another
+    # the two converter runs take a thread each while the block runs follow each other on a third
     deck, names = CONVERTER
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         converter = pool.submit(simulate, "converter", deck, cells, environment, row_parameters(environment))
+        converter_lp = pool.submit(simulate, "converter_lp", CONVERTER_LP, cells, environment,
+                                   row_parameters(environment))
         figures, groups = {}, {}
         for name, (block, shown) in BLOCKS.items():
             block_names = runs.FIGURES[name] + shown
             figures |= runs.read_figures(simulate(name, block, cells, environment), block_names)
             groups[f"{name} block run"] = runs.FIGURES[name]
+        wake = runs.read_figures(simulate("settle_wake", WAKE[0], cells, environment), WAKE[1])
         log = converter.result()
+        log_lp = converter_lp.result()
     converter_figures = runs.read_figures(log, names)
     codes, inputs, powers, common_mode, _, lines = post.parse(log)
     worst, offset, errors = post.dc_figures(codes, inputs)
@@ -224,6 +234,10 @@ def main(environment):
     model_estimates = {number: int(estimate) for number, estimate in zip(judged, estimates)}
     model_ones = {number: tuple(int(count) for count in row) for number, row in zip(judged, ones)}
     enob_bits, sinad_db, _ = biera_model.enob(parameters, seed=1, amplitude_v=0.98)
+    mode_parameters = runs.parameters_from_runs(model_figures | {"settle_error_ppm": wake["settle_error_ppm"]},
+                                                temperature)
+    mode_enob_bits, mode_sinad_db, _ = biera_model.enob(mode_parameters, seed=1, amplitude_v=0.98)
+    lp_rows, lp_figures = post_lp.figures(log_lp)
     agree = agreement(codes, model)
     agree_estimate = agreement({number: lines[number].estimate for number in judged}, model_estimates)
     differing = sum(lines[number].ones != model_ones[number] for number in judged)
@@ -251,6 +265,17 @@ def main(environment):
     print(f"converter_span_v = {converter_figures['span_v']:.6f}")
     for name in sorted({name for _, shown in BLOCKS.values() for name in shown}):
         print(f"{name} = {figures[name]:.6g}")
+
+    print("20 kS/s run: conversion  input_mV  code  deviation_LSB")
+    for number, volts, code, deviation in lp_rows:
+        shown = f"{deviation:+.2f}" if deviation is not None else "-"
+        print(f"{number:10d}  {1000 * volts:8.2f}  {code if code is not None else '-':>4}  {shown:>13}")
+    for name, value, form in lp_figures:
+        print(f"{name} = {value:{form}}")
+    print(f"mode_enob = {mode_enob_bits:.3f}")
+    print(f"mode_sinad_db = {mode_sinad_db:.2f}")
+    for name in WAKE[1]:
+        print(f"wake_{name} = {wake[name]:.6g}")
 
     printed = {"dc_error_lsb", "offset_lsb", "power_uw", "out_cm_error_mv", "enob", "sinad_db", "agree_lsb",
                "agree_estimate", "decisions_differing", "converter_span_v"}

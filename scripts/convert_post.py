@@ -73,6 +73,18 @@ def conversion_lines(text, first_edge_ns, numbers):
     return lines
 
 
+def matching_figures(text, pattern):
+    """(match, value) of every "name = number" line of the log whose name matches the pattern."""
+    for name, word, line in runs.figure_lines(text):
+        match = re.fullmatch(pattern, name)
+        if not match:
+            continue
+        try:
+            yield match, runs.number(name, word, line)
+        except runs.FigureError as failure:
+            raise BenchError(str(failure)) from failure
+
+
 def parse(text):
     """(codes, inputs, delivered powers, output common-mode errors, overrange flags, code lines) from the log.
 
@@ -83,20 +95,13 @@ def parse(text):
     lines = conversion_lines(text, FIRST_EDGE_NS, range(1, CONVERSIONS))
     codes = {number: found.code for number, found in lines.items()}
     overrange = {number: found.overrange for number, found in lines.items()}
-    for name, word, line in runs.figure_lines(text):
-        match = re.fullmatch(r"vin(\d+)|ocm(\d+)_(\d)|p_\w+", name)
-        if not match:
-            continue
-        try:
-            value = runs.number(name, word, line)
-        except runs.FigureError as failure:
-            raise BenchError(str(failure)) from failure
+    for match, value in matching_figures(text, r"vin(\d+)|ocm(\d+)_(\d)|p_\w+"):
         if match[1] is not None:
             inputs[int(match[1])] = value
         elif match[2] is not None:
             common_mode[int(match[2]), int(match[3])] = value
         else:
-            powers[name] = value
+            powers[match[0]] = value
     return codes, inputs, powers, common_mode, overrange, lines
 
 

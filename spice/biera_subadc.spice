@@ -1,6 +1,6 @@
 * biera_subadc: 3-bit flash with input multiplexer
 .subckt biera_subadc vdd vss vinp vinn outp outn vladp vladn vcm mux_in mux_out c_gate c_sig c_tap strobe
-+ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6
++ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 lad_pd
 
 * control drivers
 * each control is inverted once for en_b and again for en
@@ -16,6 +16,8 @@ xd_c_tap_b c_tap vss vss vdd vdd c_tap_b sky130_fd_sc_hd__inv_4 $ 14 gates of 9 
 xd_c_tap c_tap_b vss vss vdd vdd c_tap_en sky130_fd_sc_hd__inv_4 $ 14 gates of 3 um and the wire
 xd_strobe_b strobe vss vss vdd vdd strobe_b sky130_fd_sc_hd__inv_2 $ drives the strobe buffer only
 xd_strobe strobe_b vss vss vdd vdd clk sky130_fd_sc_hd__inv_4 $ seven tails and reset gates, edge near 1 ns at ss
+xd_lad_on lad_pd vss vss vdd vdd lad_on sky130_fd_sc_hd__inv_1 $ ladder nmos switch and the next inverter
+xd_lad_off lad_on vss vss vdd vdd lad_off sky130_fd_sc_hd__inv_2 $ 0.1 pf of ladder pmos switch
 
 * late release
 * the input switches of the multiplexer and the comparators' signal switches close with their
@@ -31,7 +33,11 @@ xmin vinn busn mux_in_en mux_in_b vdd vss biera_tgate wn=4 wp=8 $ well below the
 xmop outp busp mux_out_en mux_out_b vdd vss biera_tgate wn=4 wp=8 $ matches the input path
 xmon outn busn mux_out_en mux_out_b vdd vss biera_tgate wn=4 wp=8 $ matches the input path
 
-xladder vladp vladn t0 t1 t2 t3 t4 t5 t6 vss biera_ladder
+* ladder power-down, a switch at each end
+* together about 125 ohm at ss, 1.62 v, 0.35 % of the ladder: the outer thresholds close in by 2.6 mv
+xlad_top vladp lad_off ladder_top vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xlad_bottom vladn lad_on ladder_bottom vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xladder ladder_top ladder_bottom t0 t1 t2 t3 t4 t5 t6 vss biera_ladder
 
 * comparator k compares against (k - 3) x 250 mv with taps t(k) and t(6 - k)
 xcmp0 vdd vss vcm busp busn t0 t6 c_gate_en c_gate_b c_sig_en c_sig_b c_tap_en c_tap_b clk cmp0 biera_comparator
@@ -61,4 +67,6 @@ cw_c_tap_en c_tap_en vss 50f
 cw_c_tap_b c_tap_b vss 50f
 cw_mux_in_delay2 mux_in_delay2 vss 5f
 cw_c_sig_delay2 c_sig_delay2 vss 5f
+cw_lad_on lad_on vss 20f
+cw_lad_off lad_off vss 20f
 .ends biera_subadc

@@ -39,6 +39,15 @@ def run(bench, ideal, folder, name, values, drop=None, own=None):
     return ngspice(folder, name, "\n".join([circuit, *parameters, known, control, ".end", ""]))[1]
 
 
+def shifted(bench, folder, old, new):
+    """A copy of the bench in folder with one reading moved: old, which stands once in it, written as new."""
+    text = bench.read_text()
+    assert text.count(old) == 1
+    path = folder / "shifted.sp"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def figures(text):
     """Every "name = number" line of an ngspice output, the last value of a name winning."""
     from model import runs

@@ -12,9 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "convert_bench"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import convert_bench as bench  # noqa: E402
 from model import biera_model, runs  # noqa: E402
+from test_convert_lp_post import INPUTS as LP_INPUTS, ideal, log as lp_log  # noqa: E402
 
 HEADER = "* typical\n.temp 27\n.param vdd=1.8\n"
 STABILITY = ("Doing analysis at TEMP = 27.000000\nopen_loop_gain_db = 8.4e+01\nopen_loop_gain_swing_db = 8.3e+01\n"
@@ -69,16 +71,19 @@ def test_agreement_needs_the_same_conversions():
         bench.agreement({1: 512, 2: 25}, {1: 512})
 
 
-def run_bench(tmp_path, log, code=0, others=None):
+def run_bench(tmp_path, log, code=0, others=None, codes=None):
     """Run the bench with an ngspice that prints the given log for the stability run, and the other
-    runs' logs by name, and exits with code."""
+    runs' logs by name, and exits with code, or with the run's own in codes."""
     tools = tmp_path / "tools"
     tools.mkdir(parents=True)
     (tmp_path / "stability.log").write_text(log)
     for name, text in (others or {}).items():
         (tmp_path / f"{name}.log").write_text(text)
+    for name, own in (codes or {}).items():
+        (tmp_path / f"{name}.code").write_text(f"{own}\n")
     fake = tools / "ngspice"
-    fake.write_text(f'#!/bin/sh\ncat "{tmp_path}/$(basename "$PWD").log" 2>/dev/null\nexit {code}\n')
+    fake.write_text(f'#!/bin/sh\nrun="{tmp_path}/$(basename "$PWD")"\ncat "$run.log" 2>/dev/null\n'
+                    f'test -f "$run.code" && exit "$(cat "$run.code")"\nexit {code}\n')
     fake.chmod(0o755)
     (tmp_path / "header.spice").write_text(HEADER)
     (tmp_path / "cells.spice").write_text((ROOT / "spice" / "biera_tgate.spice").read_text())
@@ -161,16 +166,35 @@ def converter_log(decisions):
     return "\n".join(lines) + "\n"
 
 
-def whole_run(tmp_path, decisions):
-    logs = block_logs() | {"converter": converter_log(decisions)}
-    done = run_bench(tmp_path, logs.pop("stability"), others=logs)
-    assert done.returncode == 0, done.stderr
+WAKE_FIGURES = {"settle_error_ppm": 900.0, "settle_ns": 310.0, "step_v": 0.9995, "bias_wake_us": 1.42,
+                "out_cm_error_mv": -2.5}
+
+
+def wake_log(figures=WAKE_FIGURES):
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    lines += [f"{name} = {value:.9e}" for name, value in figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+def run_logs(decisions):
+    return block_logs() | {"converter": converter_log(decisions), "converter_lp": lp_log() + "\n",
+                           "settle_wake": wake_log()}
+
+
+def printed(done):
     found = {}
     for line in done.stdout.splitlines():
         words = line.split()
         if len(words) == 3 and words[1] == "=":
             found[words[0]] = float(words[2])
     return found
+
+
+def whole_run(tmp_path, decisions, logs=None):
+    logs = logs or run_logs(decisions)
+    done = run_bench(tmp_path, logs.pop("stability"), others=logs)
+    assert done.returncode == 0, done.stderr
+    return printed(done)
 
 
 def test_a_whole_run_agrees_with_its_own_model(tmp_path):
@@ -192,3 +216,54 @@ def test_estimate_agreement_is_the_largest_difference_either_way(tmp_path):
     decisions[7, 3] = model_decisions()[7, 3]
     found = whole_run(tmp_path / "second", decisions)
     assert found["agree_estimate"] == 22 and found["decisions_differing"] == 1
+
+
+def test_a_whole_run_prints_the_mode_figures(tmp_path):
+    found = whole_run(tmp_path, model_decisions())
+    assert found["mode_dc_error_lsb"] <= 0.5
+    assert found["mode_offset_lsb"] == 0
+    assert found["mode_power_uw"] == pytest.approx(15 + 0.1 + 2 + 0.01, abs=0.005)
+    assert "standby_power_uw" not in found
+    for name, value in WAKE_FIGURES.items():
+        assert found[f"wake_{name}"] == pytest.approx(value, rel=1e-5)
+
+    # the mode's model takes the settling error after a wake in place of the steady one
+    for figures, printed_as in [(BLOCK_FIGURES | {"settle_error_ppm": WAKE_FIGURES["settle_error_ppm"]}, "mode_enob"),
+                                (BLOCK_FIGURES, "enob")]:
+        bits, _, _ = biera_model.enob(runs.parameters_from_runs(figures, 27.0), seed=1, amplitude_v=0.98)
+        assert found[printed_as] == pytest.approx(bits, abs=0.0005)
+    assert found["mode_enob"] != found["enob"]
+
+
+def test_a_mode_error_is_printed(tmp_path):
+    codes = [ideal(volts) for volts in LP_INPUTS]
+    codes[7] += 6
+    logs = run_logs(model_decisions()) | {"converter_lp": lp_log(codes) + "\n"}
+    found = whole_run(tmp_path, model_decisions(), logs)
+    assert found["mode_dc_error_lsb"] == pytest.approx(6.0, abs=0.5)
+    assert found["mode_change_worst_conversion"] == 7
+
+
+@pytest.mark.parametrize("run, code, tail", [
+    ("converter_lp", 3, ""), ("converter_lp", 0, "Error: no such vector xdut.xsub.t3\n"),
+    ("converter_lp", 0, " meas tran p_lp_vdd avg w_vdd from=6.10117e-05 to=0.000461012 failed!\n"),
+    ("settle_wake", 1, ""), ("settle_wake", 0, "Error: RHS \"i(vsense)\" invalid\n")])
+def test_a_failing_mode_run_fails_the_bench(tmp_path, run, code, tail):
+    logs = run_logs(model_decisions())
+    logs[run] += tail
+    done = run_bench(tmp_path, logs.pop("stability"), others=logs, codes={run: code})
+    assert done.returncode != 0
+    assert f"the {run} run" in done.stderr
+    assert "mode_power_uw" not in done.stdout
+
+
+@pytest.mark.parametrize("run, cut, message", [
+    ("converter_lp", "p_lp_vcm ", "p_lp_vcm"), ("converter_lp", "tap6_2 ", "(6, 2)"),
+    ("converter_lp", "tap6_11 ", "(6, 11)"),
+    ("settle_wake", "bias_wake_us ", "bias_wake_us"), ("settle_wake", "settle_error_ppm ", "settle_error_ppm")])
+def test_a_missing_mode_figure_fails_the_bench(tmp_path, run, cut, message):
+    logs = run_logs(model_decisions())
+    logs[run] = "\n".join(line for line in logs[run].split("\n") if not line.startswith(cut))
+    done = run_bench(tmp_path, logs.pop("stability"), others=logs)
+    assert done.returncode != 0
+    assert message in done.stderr

@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases" / "ctrl_decisions.txt"
 SIGNALS = ["a_vin", "a_top", "a_amp", "a_cfr", "a_out", "a_park", "a_xv", "a_hi", "a_lo",
            "b_top", "b_amp", "b_cfr", "b_out", "b_park", "b_xv", "b_hi", "b_lo",
            "amp_rst", "out_short", "cm_share", "cm_charge",
-           "mux_in", "mux_out", "c_gate", "c_sig", "c_tap", "strobe", "code_valid", "overrange", "code", "estimate"]
+           "mux_in", "mux_out", "c_gate", "c_sig", "c_tap", "strobe", "code_valid", "overrange", "code", "estimate",
+           "amp_pd", "lad_pd"]
 BUSES = {"a_hi", "a_lo", "b_hi", "b_lo"}
 
 # closed cycles of each switch group, as the cycle schedule gives them
@@ -186,6 +187,14 @@ def test_codes_follow_the_rebuild(trace):
         got_code, got_estimate = codes[number - 1]
         assert got_estimate == estimate & 0xFFFF, f"conversion {number}: estimate {got_estimate}, expected {estimate}"
         assert got_code == code, f"conversion {number}: code {got_code}, expected {code}"
+
+
+def test_tied_host_never_powers_down(trace):
+    # lp tied low and en tied high keep the 200 kS/s sequence, with the amplifier and ladder always on
+    rows, _ = trace
+    assert not any(row["amp_pd"] or row["lad_pd"] for row in rows)
+    valid = [number for number, row in enumerate(rows) if row["code_valid"]]
+    assert len(valid) >= 2 and all(later - earlier == 100 for earlier, later in zip(valid, valid[1:]))
 
 
 def test_plan_code_known_answers():

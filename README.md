@@ -27,7 +27,10 @@ Design Support of New Adaptive Sub-ranging A/D Converters", sections II and III.
 One residue amplifier serves two capacitor arrays. The input is sampled on array A; the three residue
 amplifications alternate A, B, A, so that one array amplifies while the other samples the amplifier's
 output. The sub-ADC samples on the same edges as the arrays and decides before each amplification and
-once after the last. A conversion takes 100 cycles of the 20 MHz clock.
+once after the last. A conversion takes 100 cycles of the 20 MHz clock. With lp high the converter
+runs at 20 kS/s from the same clock: it idles for 900 cycles after each conversion with the bias,
+amplifier and ladder powered down, and wakes them in the next conversion's track. With en low it
+idles powered down until en rises.
 
 ## Blocks
 
@@ -71,13 +74,17 @@ The pictures are made from the built GDS by `scripts/layout_png.py`.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | phase controls | in | from biera_ctrl |
 | cmp[6:0] | out | comparator decisions |
+| amp_pd, lad_pd | in | power-down of the bias and amplifier, and of the ladder, from biera_ctrl |
 
 | biera_ctrl port | Direction | Meaning |
 |---|---|---|
 | clk | in | 20 MHz clock, rising edge active |
 | rst_n | in | asynchronous reset, active low |
 | cmp[6:0] | in | comparator decisions |
+| lp | in | high selects 20 kS/s; two-flop synchroniser, read between conversions |
+| en | in | low powers the converter down after the conversion in progress; two-flop synchroniser |
 | phase controls | out | switch groups of the arrays, the amplifier, the multiplexer and the comparators |
+| amp_pd, lad_pd | out | power-down of the bias and amplifier, and of the ladder |
 | code[9:0] | out | output code, 512 at zero input |
 | code_valid | out | high for one cycle when code holds a new conversion |
 | overrange | out | high with code_valid when that conversion's code was clamped at 0 or 1023 |
@@ -95,6 +102,11 @@ open on that edge, and the input switches are released a few ns later by their d
 to ±1.5 V differential, each side inside the rails, gives code 1023 or 0 with overrange set, and the
 track after a clamped code refreshes the CMFB every four cycles, as after reset, so the next code is
 valid.
+
+A change of lp takes effect at the end of the conversion in progress, or at once while the converter
+idles, and the first code after it is correct and flagged valid. en low takes effect at the end of the
+conversion in progress, whose code is valid. The conversion after en rises is a warm-up and is not
+flagged valid. The datasheet's timing section has the details.
 
 ## Results
 
