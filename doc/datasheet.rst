@@ -4,6 +4,8 @@ BIERA cyclic ADC
 BIERA is a fully differential cyclic analog-to-digital converter for SKY130. It converts a ±1 V
 differential input into a 10-bit code at 200 kS/s from one supply of 1.62 to 1.98 V over 0 to 85 °C.
 The clock, the references and the common-mode voltages are supplied by the host, and there is no trim.
+A 20 kS/s mode powers the amplifier and the ladder down between conversions, and a power-down pin
+stops the converter between conversions for as long as the host holds it low.
 
 The converter uses adaptive sub-ranging, as described in K. Jędrzejewski, "The Matlab Toolbox for
 Simulation Analysis and Design Support of New Adaptive Sub-ranging A/D Converters", sections II and III.
@@ -241,7 +243,8 @@ is a warm-up, as after reset, and its code is not flagged valid.
 
 lp and en each pass two flip-flops and are read only on the edge that ends a conversion and on every
 idle cycle. A change that reaches the pin before the rising edge that starts cycle 98 takes effect at
-the end of that conversion, and a later one at the end of the next.
+the end of that conversion, and a later one at the end of the next. A low pulse of en that ends before
+it is read is not seen.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +276,7 @@ the end of that conversion, and a later one at the end of the next.
 Electrical characteristics
 --------------------------
 
-All figures in this section come from the CI run of commit 80754f2 (a whole ``.ci/run`` in a clean
+All figures in this section come from the CI run of commit a4a0b96 (a whole ``.ci/run`` in a clean
 clone, SIGNOFF PASS on both configurations). The netlist column says what was simulated: "extracted
 core" means the drawn amplifier and capacitor array from their C-only extraction with every other
 block from its schematic; "amplifier schematic" means the amplifier's schematic core with the extracted
@@ -317,19 +320,19 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
      - extracted core
    * - ENOB, 0.98 V peak sine
      - ≥ 9.0 bits
-     - 9.640
-     - 9.649
-     - 9.620
+     - 9.644
+     - 9.645
+     - 9.623
      - model
    * - SINAD, 0.98 V peak sine
      - 
-     - 59.63 dB
-     - 59.68 dB
-     - 59.50 dB
+     - 59.65 dB
+     - 59.65 dB
+     - 59.52 dB
      - model
    * - Model against transistors, largest code difference, 16 inputs and zero
      - ≤ 1 LSB
-     - 0
+     - 1
      - 0
      - 1
      - model, extracted core
@@ -337,8 +340,8 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
        with other decisions
      - ≤ 28
      - 22, 1 of 17
-     - 0, 0 of 17
-     - 22, 2 of 17
+     - 2, 1 of 17
+     - 22, 1 of 17
      - model, extracted core
    * - Worst INL, worst DNL (records/model.md)
      - 
@@ -348,15 +351,15 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
      - model
    * - Power, supply and references
      - ≤ 500 µW at typical
-     - 267.6 µW
-     - 198.8 µW
-     - 400.6 µW
+     - 267.5 µW
+     - 198.7 µW
+     - 399.4 µW
      - extracted core
    * - Residue amplifier settling to 0.05 % of a 1 V step
      - ≤ 400 ns
      - 237.6 ns
      - 312.7 ns
-     - 180.0 ns
+     - 180.3 ns
      - extracted core
    * - Differential phase margin, amplify phase
      - ≥ 60°
@@ -385,13 +388,13 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
    * - Residue gain, worse of arrays A and B
      - 5.6715 to 5.7285
      - 
-     - 5.6873 (−0.22 %)
+     - 5.6878 (−0.21 %)
      - 
      - extracted core, 30 samples
    * - Residue amplifier output offset
      - ±30 mV
      - 
-     - −21.1 mV
+     - −21.3 mV
      - 
      - extracted core, 30 samples
    * - Drawn Cs/Cf, range over the four half-arrays
@@ -403,12 +406,12 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
    * - Sub-ADC threshold error
      - ≤ 30 mV
      - 
-     - 15.5 mV
+     - 14.5 mV
      - 
      - schematic, 30 samples
    * - Output common mode less vcm at the sub-ADC's sampling instants
      - ±10 mV
-     - 1.8 mV
+     - 1.7 mV
      - 4.8 mV
      - −0.6 mV
      - extracted core
@@ -427,7 +430,7 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
    * - Overrange: output common mode at that residue, less without it
      - ±5 mV
      - −1.9 mV
-     - −1.9 mV
+     - −1.7 mV
      - −2.6 mV
      - extracted core
    * - Amplifier noise, input-referred, 1 Hz to 1 GHz (estimate)
@@ -438,39 +441,150 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
      - amplifier schematic
    * - Bias start-up from a supply ramp
      - ≤ 10 µs
-     - 1.27 µs
+     - 1.29 µs
      - 1.41 µs
      - 1.19 µs
      - bias schematic
 
 The residue gain stays within the 0.25 % stretch window too (5.68575 at least). The stretch is thin at
-the slow corner, where the worst sample is 1.6 × 10⁻³ above the window's lower end.
+the slow corner, where the worst sample is 2.1 × 10⁻³ above the window's lower end.
+
+20 kS/s mode
+~~~~~~~~~~~~
+
+With lp high the conversion itself is the 200 kS/s conversion, from an amplifier and a ladder woken in
+its track (see Timing), so the rows below are the mode's own. The bias is the same in both modes, so the
+stability rows above hold for the mode too, and the bias cell's start-up is judged again after every
+wake. Figures from the same CI run: the converter at 20 kS/s (``benches/convert_lp.sp``), the settle
+run after a wake (``benches/settle_wake.sp``, 10 µs asleep with the outputs held, as in a gap) and
+the standby bench (``benches/standby.sp``, 100 ms into a power-down).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 11 11 21
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Netlist
+   * - Conversion rate (20 MHz clock, 1000-cycle frame)
+     - 
+     - 20 kS/s
+     - 20 kS/s
+     - 20 kS/s
+     - 
+   * - DC error of 8 inputs over ±0.95 V, after the mode's zero code
+     - ≤ 2 LSB
+     - 0.60 LSB
+     - 0.60 LSB
+     - 0.60 LSB
+     - extracted core
+   * - Offset, code at zero input less 512
+     - 
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - 200 kS/s, 20 kS/s, 200 kS/s: largest error of any valid code after the 20 kS/s zero code
+     - ≤ 2 LSB
+     - 0.60 LSB
+     - 0.60 LSB
+     - 0.60 LSB
+     - extracted core
+   * - ENOB, 0.98 V peak sine, settling error after a wake
+     - ≥ 9.0 bits
+     - 9.644
+     - 9.645
+     - 9.623
+     - model
+   * - Power, supply and references, over eight whole frames
+     - ≤ 40 µW at typical
+     - 24.6 µW
+     - (19.2 µW)
+     - (40.1 µW)
+     - extracted core
+   * - Power with en low, 90 to 100 ms into the power-down
+     - ≤ 1 µW at typical
+     - 0.0191 µW
+     - (1.6 µW)
+     - (3.04 µW)
+     - extracted core
+   * - Settling to 0.05 % of a 1 V step in the first amplification after a wake
+     - ≤ 400 ns
+     - 238.6 ns
+     - 314.7 ns
+     - 180.0 ns
+     - extracted core
+   * - Bias current within 1 % after a wake
+     - ≤ 10 µs
+     - 0.46 µs
+     - 0.54 µs
+     - 0.44 µs
+     - extracted core
+   * - Output common mode less vcm at the sub-ADC's sampling instants of woken conversions
+     - ±10 mV
+     - −1.4 mV
+     - 5.1 mV
+     - −3.7 mV
+     - extracted core
+   * - Ladder taps before the first strobe of woken conversions, less at 200 kS/s
+     - ±1 mV
+     - 0.40 mV
+     - 0.38 mV
+     - 0.32 mV
+     - extracted core
+
+A woken amplifier has 2.75 µs from the start of the track to its first amplification, and its bias
+comes within 1 % in 0.44 to 0.54 µs (the wake-up time). The ladder joins 0.6 µs before its first tap
+phase and settles within tens of nanoseconds. The power with en low at slow and fast lies above the
+typical corner's 1 µW limit, which those corners do not carry: in the operating point at slow about 1 µA flows through the transistors of the kit's delay cells in the switch drivers, about 70 nA a device with every input at a rail, which was not traced further, and at fast it is leakage at 85 °C.
 
 Power
 -----
 
-Power at the typical corner, averaged over every judged conversion of the convert bench (CI run of
-commit 80754f2, extracted core):
+Power at the typical corner, from the CI run of commit a4a0b96 (extracted core). At 200 kS/s it is
+averaged over every judged conversion of the convert bench, at 20 kS/s over eight whole 1000-cycle
+frames of the converter run at 20 kS/s. A reference that sinks current is not credited.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20
+   :widths: 40 20 20
 
    * - Source
-     - Power
+     - 200 kS/s
+     - 20 kS/s
    * - vdd: amplifier, bias, comparators, switch drivers
      - 236.0 µW
-   * - vladp, ladder (vladn sinks 8.9 µW, not credited)
-     - 31.1 µW
+     - 22.68 µW
+   * - vladp, ladder
+     - 31.0 µW
+     - 1.88 µW
    * - vrefp and vrefn, DAC charge
-     - 0.5 µW
+     - 0.46 µW
+     - 0.038 µW
    * - vcm and vcmi
-     - below 0.01 µW
+     - 0.007 µW
+     - below 0.001 µW
    * - Total
-     - 267.6 µW
+     - 267.4 µW
+     - 24.6 µW
+   * - Energy a conversion
+     - 1.34 nJ
+     - 1.23 nJ
+   * - Walden figure of merit, P / (2^ENOB · fs), with the model ENOB of the row above
+     - 1.67 pJ (ENOB 9.644)
+     - 1.54 pJ (ENOB 9.644)
+
+At 20 kS/s the amplifier and bias draw their full current for the 100 cycles of each conversion and
+the ladder for its last 60, and the rest of the frame costs only leakage. The 200 kS/s figures are the
+convert bench's. At the slow and fast corners the totals are 198.7 and 399.4 µW at 200 kS/s and 19.2 and 40.1 µW at
+20 kS/s. With en low the converter draws 0.0191 µW at typical.
 
 The sequencer runs under d_cosim in the converter benches and draws nothing there, so its power is not
-included. At the slow and fast corners the total is 198.8 and 400.6 µW.
+included in either mode. Its clock runs in both modes and while en is low, because the sequencer reads
+en on the clock.
 
 Model
 -----
@@ -740,6 +854,12 @@ common mode at the sub-ADC's sampling instants reached 27.5 mV from vcm. The com
 mirror mismatch gives a standard deviation of about 7 mV there (design notes, Output common mode spread
 by mismatch). The thresholds through the amplifier path are judged at output common modes of 0.70 and
 0.85 V, which take in both cases.
+
+At 20 kS/s the CMFB gate goes below ground for a moment at every wake, as in an overrange, because the
+outputs swing while the bias returns, and the woken track's refresh restores the charge (design notes,
+CMFB charge lost at every wake). A clamped code followed by a gap was checked in the logic alone, not
+in a converter run. The power with en low at the slow and fast corners, 1.6 µW and 3.04 µW,
+lies above the 1 µW that the typical corner is held to.
 
 CI does not meet its own budget of 180 core-minutes on every run (179 to 245 in the runs of commits
 80754f2 to 78c7608 on one machine, see the README, Run time), and one converter run at one

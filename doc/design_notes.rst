@@ -269,6 +269,8 @@ Power-cycling at the full clock chosen over a scaled bias
    value 0.43 to 0.53 µs after the power-down was released, against the 2.75 µs between the start of
    the track and the first amplification. That settled the choice: the bias cell has a power-down,
    the ladder a switch at each end, and the sequencer idles for 900 cycles after each conversion.
+   The converter run at 20 kS/s in the CI run of commit a4a0b96 (extracted core) drew 24.6 µW at
+   typical, 19.2 µW at slow and 40.1 µW at fast.
 
 CMFB charge lost at every wake
    In the same exploratory run, with the outputs held at vcm through the power-down and released at

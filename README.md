@@ -110,7 +110,7 @@ flagged valid. The datasheet's timing section has the details.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a clean clone of commit 80754f2, with an
+Every figure below comes from one whole run of `.ci/run` in a clean clone of commit a4a0b96, with an
 empty HOME and a read-only copy of the shared documents beside it. It ran `signoff run` on
 signoff/biera_core.toml and on signoff/biera.toml, and both ended SIGNOFF PASS. Benches that use
 biera_ota or biera_caparray simulate their extraction (C only), except the stability bench and the
@@ -122,28 +122,37 @@ mismatch draws.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Settling to 0.05 % of a 1 V step | ≤ 400 ns | 237.6 ns | 312.7 ns | 180.0 ns | extracted core | met |
+| Settling to 0.05 % of a 1 V step | ≤ 400 ns | 237.6 ns | 312.7 ns | 180.3 ns | extracted core | met |
 | Differential phase margin | ≥ 60° | 70.9° | 71.3° | 70.4° | amplifier schematic, extracted array | met |
 | Common-mode phase margin | ≥ 45° | 63.7° | 65.5° | 62.4° | amplifier schematic, extracted array | met |
-| Bias start-up | ≤ 10 µs | 1.27 µs | 1.41 µs | 1.19 µs | bias schematic, extracted amplifier | met |
-| Residue gain, worse of arrays A and B, 30 samples | 5.70 ± 0.5 % | | 5.6873 (−0.22 %) | | extracted core, real sub-ADC load | met, and the 0.25 % stretch row too |
-| Residue amplifier output offset, 30 samples (project row) | ±30 mV | | −21.1 mV worst | | extracted core | met |
-| Sub-ADC threshold error, 30 samples | ≤ 30 mV | | 15.5 mV | | schematic | met |
-| Threshold error at input common mode 0.75 and 0.85 V (project row) | ≤ 30 mV | | 3.5 mV, nominal | | schematic | met |
-| Threshold error at output common mode 0.70 and 0.85 V (project row) | ≤ 30 mV | | 4.5 mV, nominal | | schematic | met |
+| Bias start-up | ≤ 10 µs | 1.29 µs | 1.41 µs | 1.19 µs | bias schematic, extracted amplifier | met |
+| Residue gain, worse of arrays A and B, 30 samples | 5.70 ± 0.5 % | | 5.6878 (−0.21 %) | | extracted core, real sub-ADC load | met, and the 0.25 % stretch row too |
+| Residue amplifier output offset, 30 samples (project row) | ±30 mV | | −21.3 mV worst | | extracted core | met |
+| Sub-ADC threshold error, 30 samples | ≤ 30 mV | | 14.5 mV | | schematic | met |
+| Threshold error at input common mode 0.75 and 0.85 V (project row) | ≤ 30 mV | | 6.5 mV, nominal | | schematic | met |
+| Threshold error at output common mode 0.70 and 0.85 V (project row) | ≤ 30 mV | | 6.5 mV, nominal | | schematic | met |
 | DC error of 16 inputs over ±0.95 V after the zero code | ≤ 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | extracted core | met |
 | Offset, code at zero input less 512 | reported | 0 LSB | 0 LSB | 0 LSB | extracted core | reported |
-| Output common mode less vcm at the sub-ADC's sampling instants (project row) | ±10 mV | 1.8 mV | 4.8 mV | −0.6 mV | extracted core | met |
+| Output common mode less vcm at the sub-ADC's sampling instants (project row) | ±10 mV | 1.7 mV | 4.8 mV | −0.6 mV | extracted core | met |
 | Hold: first residue with the input stepped full scale 5 ns after the sampling edge, less held (project row) | ±0.5 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | extracted core | met |
 | Overrange: first residue of a 0.2 V conversion after a +1.5 V one, less without it (project row) | ±0.5 LSB | −0.055 LSB | −0.074 LSB | −0.024 LSB | extracted core | met |
-| Overrange: output common mode at that residue, less without it (project row) | ±5 mV | −1.9 mV | −1.9 mV | −2.6 mV | extracted core | met |
-| Power, supply and references | ≤ 500 µW at typical | 267.6 µW | (198.8 µW) | (400.6 µW) | extracted core | met |
-| Model ENOB, 0.98 V sine, parameters from the block runs of the corner | ≥ 9.0 bits | 9.640 | 9.649 | 9.620 | model | met |
-| Model against transistors, largest code difference over the 16 inputs and zero | ≤ 1 LSB | 0 | 0 | 1 | model and extracted core | met |
-| Model against transistors, largest difference of the 16-bit estimate, in steps of 2^−14 V (project row) | ≤ 28 | 22 | 0 | 22 | model and extracted core | met |
+| Overrange: output common mode at that residue, less without it (project row) | ±5 mV | −1.9 mV | −1.7 mV | −2.6 mV | extracted core | met |
+| Power, supply and references | ≤ 500 µW at typical | 267.5 µW | (198.7 µW) | (399.4 µW) | extracted core | met |
+| Model ENOB, 0.98 V sine, parameters from the block runs of the corner | ≥ 9.0 bits | 9.644 | 9.645 | 9.623 | model | met |
+| Model against transistors, largest code difference over the 16 inputs and zero | ≤ 1 LSB | 1 | 0 | 1 | model and extracted core | met |
+| Model against transistors, largest difference of the 16-bit estimate, in steps of 2^−14 V (project row) | ≤ 28 | 22 | 2 | 22 | model and extracted core | met |
+| 20 kS/s: DC error of 8 inputs over ±0.95 V after the mode's zero code (project row) | ≤ 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | extracted core | met |
+| 20 kS/s: power, supply and references, eight whole frames (project row) | ≤ 40 µW at typical | 24.6 µW | (19.2 µW) | (40.1 µW) | extracted core | met |
+| Power with en low, 90 to 100 ms into the power-down (project row) | ≤ 1 µW at typical | 0.0191 µW | (1.6 µW) | (3.04 µW) | extracted core | met |
+| Settling after a wake, 0.05 % of a 1 V step (project row) | ≤ 400 ns | 238.6 ns | 314.7 ns | 180.0 ns | extracted core | met |
+| Bias within 1 % after a wake (project row) | ≤ 10 µs | 0.46 µs | 0.54 µs | 0.44 µs | extracted core | met |
+| 20 kS/s: output common mode less vcm at the sub-ADC's sampling instants of woken conversions (project row) | ±10 mV | −1.4 mV | 5.1 mV | −3.7 mV | extracted core | met |
+| 20 kS/s: model ENOB with the settling error after a wake (project row) | ≥ 9.0 bits | 9.644 | 9.645 | 9.623 | model | met |
+| 200, 20, 200 kS/s: largest error of any valid code after the 20 kS/s zero code (project row) | ≤ 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | extracted core | met |
+| 20 kS/s: ladder taps before the first strobe of woken conversions, less at 200 kS/s (project row) | ±1 mV | 0.40 mV | 0.38 mV | 0.32 mV | extracted core | met |
 | Logic bench, failed checks | 0 | 0 | | | RTL | met |
 | Reset test, outputs unknown after reset | 0 | 0 | | | RTL | met |
-| Routed sequencer, worst setup and hold slack over slow and fast Liberty with a 5 % derate | ≥ 0 ns | 1.787 ns, 0.098 ns | | | routed | met |
+| Routed sequencer, worst setup and hold slack over slow and fast Liberty with a 5 % derate | ≥ 0 ns | 1.814 ns, 0.093 ns | | | routed | met |
 | Routed sequencer, detailed-route violations | 0 | 0 | | | routed | met |
 
 The drawn core's own rows, from the same run, on the extracted cells:
@@ -201,6 +210,17 @@ taps, 113 flip-flops) with 10,110 µm² of cells on a 23,372 µm² die. The flow
 CI.
 
 ## Run time
+
+The whole of `.ci/run` on the clean clone of commit a4a0b96, which adds the 20 kS/s mode, took 2,485 s
+(41 min) of wall time and 304.7 core-minutes on this idle 8-core machine, against 1,456 s and 184.7
+core-minutes for the commit before it. The growth is the convert bench's converter run at 20 kS/s
+(12 conversions and 8,100 idle cycles, 23 to 26 minutes on one thread in runs made beside others
+while it was built, so at or above its 25-minute target), its settle run after a wake (about 6
+minutes a corner) and the standby bench (seconds). An idle cycle costs about 18 Newton iterations
+however few breakpoints the deck sets, and no saving that keeps every figure was found to pay for the
+new runs. The run stays under 45 minutes but far past its 30-minute aim, and the item stays in
+`signoff/pending`. The figures below are from earlier commits.
+
 
 The whole of `.ci/run` on the clean clone of commit 80754f2 took 1,439 s (24 min) of wall time on this
 8-core machine, and 184 core-minutes of processor time summed over every process that it waited for
