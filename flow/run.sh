@@ -2,20 +2,25 @@
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
-work="$root/build/flow"
+work="${1:-$root/build/flow}"
 variant=base
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}"
 
 # a fresh run, so that no stale report can feed a figure
 rm -rf "$work"/{logs,objects,reports,results}/sky130hd/biera_ctrl/$variant
-mkdir -p "$work/tmp"
+mkdir -p "$work"
 
-# yosys's abc can hang in a session without TERM unless TMPDIR is set
-export TMPDIR="$work/tmp"
+# yosys's abc can hang in a session without TERM unless TMPDIR is set, and short
+TMPDIR="$(mktemp -d /tmp/biera_flow.XXXXXX)"
+export TMPDIR
+trap 'rm -rf "$TMPDIR"' EXIT
+
+# one thread: the flow is short, and the convert bench routes the same netlist again to count its
+# power, which must come out the same
 make -C "$FLOW_HOME" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_VARIANT=$variant \
-    NUM_CORES="$(nproc)" finish > "$work/make.log" 2>&1 \
-    || { tail -n 30 "$work/make.log" >&2; echo "flow failed, see build/flow/make.log" >&2; exit 1; }
+    NUM_CORES=1 finish > "$work/make.log" 2>&1 \
+    || { tail -n 30 "$work/make.log" >&2; echo "flow failed, see $work/make.log" >&2; exit 1; }
 
 # figures from the flow's own final report (worst over both corners) and the detailed router's log
 metrics="$work/logs/sky130hd/biera_ctrl/$variant/6_report.json"

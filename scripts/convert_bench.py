@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import convert_lp_post as post_lp  # noqa: E402
 import convert_post as post  # noqa: E402
+import sequencer_power as sequencer  # noqa: E402
 
 NGSPICE = "ngspice"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -38,6 +39,10 @@ CONVERTER = ("benches/convert.sp", ["span_v"])
 # takes the place of the steady settle run's in the mode's model
 CONVERTER_LP = "benches/convert_lp.sp"
 WAKE = ("benches/settle_wake.sp", ["settle_error_ppm", "settle_ns", "step_v", "bias_wake_us", "out_cm_error_mv"])
+
+# the routed sequencer's power is counted at the typical corner, the one corner that the kit's
+# Liberty sets match and at which the power limit is set
+SEQUENCER_CORNER = "typical"
 
 
 class RunError(Exception):
@@ -203,12 +208,18 @@ def main(environment):
     cells = [line.split()[1] for line in Path(environment["SIGNOFF_NETLIST"]).read_text(errors="replace").split("\n")
              if line.lower().startswith(".subckt ")]
 
-    # the two converter runs take a thread each while the block runs follow each other on a third
+    # the two converter runs take a thread each while the block runs follow each other on a third,
+    # and at the typical corner the flow routes the sequencer on a fourth
     deck, names = CONVERTER
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    folder = Path(environment["SIGNOFF_DIR"])
+    with ThreadPoolExecutor(max_workers=3) as pool:
         converter = pool.submit(simulate, "converter", deck, cells, environment, row_parameters(environment))
         converter_lp = pool.submit(simulate, "converter_lp", CONVERTER_LP, cells, environment,
                                    row_parameters(environment))
+        routed = None
+        if environment.get("SIGNOFF_CORNER") == SEQUENCER_CORNER:
+            (folder / "flow").mkdir(exist_ok=True)
+            routed = pool.submit(sequencer.route, folder / "flow", environment)
         figures, groups = {}, {}
         for name, (block, shown) in BLOCKS.items():
             block_names = runs.FIGURES[name] + shown
@@ -217,10 +228,17 @@ def main(environment):
         wake = runs.read_figures(simulate("settle_wake", WAKE[0], cells, environment), WAKE[1])
         log = converter.result()
         log_lp = converter_lp.result()
+        results = routed.result() if routed else None
     converter_figures = runs.read_figures(log, names)
     codes, inputs, powers, common_mode, _, lines = post.parse(log)
     worst, offset, errors = post.dc_figures(codes, inputs)
     error_mv, (worst_number, worst_instant) = post.common_mode_error_mv(common_mode)
+    analog_uw = post.power_uw(powers)
+    logic_uw = None
+    if results:
+        ones = {number: line.ones for number, line in lines.items()}
+        logic_uw = sequencer.sequencer_power(results, ones, codes, post.CONVERSIONS, folder / "sequencer",
+                                             environment.get("PDK_ROOT", ""))
 
     # model, on the inputs that the transistors converted
     temperature = float(environment["SIGNOFF_TEMP"])
@@ -254,7 +272,13 @@ def main(environment):
         print(row)
     print(f"dc_error_lsb = {worst:.3f}")
     print(f"offset_lsb = {offset}")
-    print(f"power_uw = {post.power_uw(powers):.2f}")
+    print(f"analog_power_uw = {analog_uw:.2f}")
+    if logic_uw:
+        print(f"sequencer_power_uw = {logic_uw['Total']:.2f}")
+        print(f"sequencer_clock_uw = {logic_uw['Clock']:.2f}")
+        print(f"sequencer_register_uw = {logic_uw['Sequential']:.2f}")
+        print(f"sequencer_logic_uw = {logic_uw['Combinational']:.2f}")
+        print(f"power_uw = {analog_uw + logic_uw['Total']:.2f}")
     print(f"out_cm_error_mv = {error_mv:.2f}")
     print(f"worst output common mode at conversion {worst_number}, sub-ADC sampling instant {worst_instant}")
     print(f"enob = {enob_bits:.3f}")
@@ -277,7 +301,7 @@ def main(environment):
     for name in WAKE[1]:
         print(f"wake_{name} = {wake[name]:.6g}")
 
-    printed = {"dc_error_lsb", "offset_lsb", "power_uw", "out_cm_error_mv", "enob", "sinad_db", "agree_lsb",
+    printed = {"dc_error_lsb", "offset_lsb", "power_uw", "analog_power_uw", "out_cm_error_mv", "enob", "sinad_db", "agree_lsb",
                "agree_estimate", "decisions_differing", "converter_span_v"}
     for label in dict.fromkeys(" and ".join(labels[field]) for field in values):
         print("# " + (f"from the {label}" if label else "set in the model"))

@@ -153,7 +153,7 @@ def main():
         print(f"{number:10d}  {1000 * inputs[number]:8.2f}  {code:>4}  {flag:>9}  {deviation}")
     print(f"dc_error_lsb = {worst:.3f}")
     print(f"offset_lsb = {offset}")
-    print(f"power_uw = {power_uw(powers):.2f}")
+    print(f"analog_power_uw = {power_uw(powers):.2f}")
     error, (number, instant) = common_mode_error_mv(common_mode)
     print(f"out_cm_error_mv = {error:.2f}")
     print(f"worst output common mode at conversion {number}, sub-ADC sampling instant {instant}")

@@ -267,3 +267,59 @@ def test_a_missing_mode_figure_fails_the_bench(tmp_path, run, cut, message):
     done = run_bench(tmp_path, logs.pop("stability"), others=logs)
     assert done.returncode != 0
     assert message in done.stderr
+
+
+def bench_in_process(tmp_path, monkeypatch, capsys, corner, routed=None):
+    """The bench's main on known logs at a corner, with the flow and the sequencer's replay stood in for."""
+    logs = run_logs(model_decisions())
+    done = run_bench(tmp_path / "setup", logs.pop("stability"), others=logs)
+    assert done.returncode == 0, done.stderr
+    calls = []
+
+    def route(folder, environment):
+        calls.append(("route", folder))
+        if routed:
+            raise routed
+        return tmp_path / "results"
+
+    def sequencer_power(results, ones, codes, conversions, folder, kit):
+        calls.append(("power", results, dict(ones), dict(codes), conversions))
+        return {"Sequential": 20.0, "Combinational": 15.0, "Clock": 25.0, "Total": 60.0}
+
+    monkeypatch.setattr(bench.sequencer, "route", route)
+    monkeypatch.setattr(bench.sequencer, "sequencer_power", sequencer_power)
+    setup = tmp_path / "setup"
+    environment = {"PATH": f"{setup / 'tools'}:{os.environ['PATH']}", "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(setup / "header.spice"),
+                   "SIGNOFF_NETLIST": str(setup / "cells.spice"), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                   "SIGNOFF_CORNER": corner}
+    (tmp_path / "run").mkdir()
+    monkeypatch.chdir(setup)
+    bench.main(environment)
+    return printed(subprocess.CompletedProcess([], 0, capsys.readouterr().out)), calls
+
+
+def test_the_sequencer_is_counted_at_the_typical_corner(tmp_path, monkeypatch, capsys):
+    found, calls = bench_in_process(tmp_path, monkeypatch, capsys, "typical")
+    analog = 1e6 * 1.0e-05 * 7
+    assert found["analog_power_uw"] == pytest.approx(analog)
+    assert found["sequencer_power_uw"] == 60.0 and found["sequencer_clock_uw"] == 25.0
+    assert found["power_uw"] == pytest.approx(analog + 60.0)
+    # the replay takes the decisions and codes of the converter run
+    (_, route_folder), (_, results, ones, codes, conversions) = calls
+    assert route_folder == tmp_path / "run" / "flow" and results == tmp_path / "results"
+    assert conversions == 18 and sorted(ones) == list(range(1, 18))
+    assert ones[3] == tuple(int(count) for count in model_decisions()[2])
+    assert codes[3] == int(biera_model.rebuild(model_decisions())[1][2])
+
+
+def test_other_corners_print_the_analog_part_alone(tmp_path, monkeypatch, capsys):
+    found, calls = bench_in_process(tmp_path, monkeypatch, capsys, "slow")
+    assert calls == []
+    assert "analog_power_uw" in found
+    assert not {"power_uw", "sequencer_power_uw"} & set(found)
+
+
+def test_a_failed_flow_fails_the_bench(tmp_path, monkeypatch, capsys):
+    with pytest.raises(bench.sequencer.PowerError):
+        bench_in_process(tmp_path, monkeypatch, capsys, "typical", bench.sequencer.PowerError("no route"))

@@ -178,7 +178,7 @@ def test_script_prints_the_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "dc_error_lsb = " in done.stdout
     assert "offset_lsb = 0" in done.stdout
-    assert "power_uw = 201.50" in done.stdout
+    assert "analog_power_uw = 201.50" in done.stdout
     assert "out_cm_error_mv = 3.00" in done.stdout
 
 
