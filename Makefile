@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/biera.toml
 JOBS    ?= $(shell nproc)
 
-RTL      := rtl/biera_ctrl.sv rtl/biera_cosim.sv
+RTL      := rtl/biera_ctrl.sv rtl/biera_clock_gate.sv rtl/biera_cosim.sv
 COSIM    := build/rtl/biera_cosim.vvp
 LAYOUTS  := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -349,12 +349,13 @@ resistors and capacitors. Mismatch rows take the worst of 30 fixed-seed samples 
      - −0.70, −0.45 LSB
      - −0.74, −0.58 LSB
      - model
-   * - Power, supply and references
+   * - Power, supply and references, with the routed sequencer at typical (analog part alone at slow
+       and fast)
      - ≤ 500 µW at typical
-     - 267.5 µW
+     - 332.9 µW
      - 198.7 µW
      - 399.4 µW
-     - extracted core
+     - extracted core and routed sequencer
    * - Residue amplifier settling to 0.05 % of a 1 V step
      - ≤ 400 ns
      - 237.6 ns
@@ -567,24 +568,34 @@ frames of the converter run at 20 kS/s. A reference that sinks current is not cr
    * - vcm and vcmi
      - 0.007 µW
      - below 0.001 µW
-   * - Total
+   * - Analog part
      - 267.4 µW
      - 24.6 µW
+   * - biera_ctrl, routed: clock tree 18.3 µW, flip-flops 23.3 µW, logic 23.8 µW
+     - 65.4 µW
+     - not counted
+   * - Total
+     - 332.9 µW
+     - 24.6 µW, sequencer not counted
    * - Energy a conversion
-     - 1.34 nJ
-     - 1.23 nJ
+     - 1.66 nJ
+     - 1.23 nJ, sequencer not counted
    * - Walden figure of merit, P / (2^ENOB · fs), with the model ENOB of the row above
-     - 1.67 pJ (ENOB 9.644)
-     - 1.54 pJ (ENOB 9.644)
+     - 2.08 pJ (ENOB 9.644)
+     - 1.54 pJ (ENOB 9.644), sequencer not counted
 
 At 20 kS/s the amplifier and bias draw their full current for the 100 cycles of each conversion and
 the ladder for its last 60, and the rest of the frame costs only leakage. The 200 kS/s figures are the
-convert bench's. At the slow and fast corners the totals are 198.7 and 399.4 µW at 200 kS/s and 19.2 and 40.1 µW at
-20 kS/s. With en low the converter draws 0.0191 µW at typical.
+convert bench's. At the slow and fast corners the analog part draws 198.7 and 399.4 µW at 200 kS/s and 19.2 and 40.1 µW
+at 20 kS/s. With en low the converter draws 0.0191 µW at typical.
 
-The sequencer runs under d_cosim in the converter benches and draws nothing there, so its power is not
-included in either mode. Its clock runs in both modes and while en is low, because the sequencer reads
-en on the clock.
+The sequencer runs under d_cosim in the converter benches and draws nothing there. At 200 kS/s and
+the typical corner the convert bench routes it with the flow script, replays the converter run's
+decisions on the routed netlist in Icarus over the same conversions, and reads its power with OpenSTA
+from that activity, the flow's parasitics and the typical Liberty. The kit's Liberty sets do not match
+the slow and fast corners, so the totals there are the analog part's. At 20 kS/s and with en low the
+sequencer is not counted. Its clock runs in both states, because the sequencer reads lp and en on the
+clock.
 
 Model
 -----
@@ -755,10 +766,17 @@ Logic implementation
 biera_ctrl is placed and routed by the PDK's stock OpenROAD flow on sky130hd (``flow/``, one
 script, ``make flow``) with a 50 ns clock, the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V)
 Liberty corners timed together and a 5 % derate. Outputs are constrained to be valid 5 ns after the
-edge into 50 fF, and the decisions arrive 10 ns after the edge. In the CI run of commit 80754f2 it routed
-with a worst setup slack of 1.787 ns, a worst hold slack of 0.098 ns and no detailed-route violation.
-biera_ctrl is unchanged since commit 34d0b19, whose flow placed 1,196 cells (280 taps, 113 flip-flops),
-10,110 µm² of cells on a 23,372 µm² die.
+edge into 50 fF, and the decisions arrive 10 ns after the edge. It routed with a worst setup slack of
+0.679 ns, a worst hold slack of 0.108 ns and no detailed-route violation, in 1,377 cells (335 taps,
+132 flip-flops, 6 clock gates), 10,981 µm² of cells on a 27,159 µm² die.
+
+Most registers hold for tens of cycles of a conversion, so each group takes its clock through a
+latch-based clock gate (``rtl/biera_clock_gate.sv``, sky130_fd_sc_hd__dlclkp_1 in the netlist) that
+passes only the edges on which the group may change: the cycle counter, the four decisions, the code
+and estimate, the DAC levels, the idle counter of the 20 kS/s gaps, and the switch phases, whose gate
+opens where the next phases differ from the held ones. Only the lp and en synchronisers, the mode and
+warm-up state and code_valid take every edge. The flow builds the clock tree from clkbuf_2 cells with
+no dummy loads and no delay buffers.
 
 The self-checking logic bench (``tests/tb_logic.sv``) feeds the sequencer the model's decisions for 67
 inputs, 64 of them drawn with a fixed seed, and checks every code, estimate and overrange flag and every

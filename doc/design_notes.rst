@@ -251,6 +251,27 @@ Flow figures
    reader of the log rejected. The flow's final report gives only the setup slack, so the hold slack
    is read from the flow's metrics of the final stage.
 
+Sequencer power left out of the power row
+   The converter decks run biera_ctrl under d_cosim, which draws nothing in ngspice, so the power row
+   summed only the analog supply and the references. The convert bench now routes the sequencer at the
+   typical corner with the flow bench's script, replays the converter run's decisions on the routed
+   netlist in Icarus over the 17 conversions over which the analog power is averaged, and reads the
+   power from OpenSTA with the flow's parasitics and the typical Liberty. On commit 5585ca8 that gave
+   250.56 µW for the sequencer and 518.02 µW in all against the 500 µW limit (convert bench at typical,
+   extracted core). The clock tree of clkbuf_16 cells with 15 dummy loads took 122.05 µW, and all 132
+   flip-flops took every edge, 109.35 µW, although most of them hold for tens of cycles of a conversion.
+   Six latch-based clock gates (sky130_fd_sc_hd__dlclkp_1) now pass an edge to each group only where it
+   may change: the counter, the decisions, the result, the DAC levels, the idle counter, and the switch
+   phases, whose gate opens where the next phases differ from the held ones. The flow builds the tree of
+   clkbuf_2 cells with no dummy loads and no delay buffers. The same bench then gave 65.42 µW for the
+   sequencer and 332.87 µW in all, with every other figure of that bench unchanged. The gated sequencer
+   matched the previous one on every output at every cycle in an Icarus run of 400,000 cycles with
+   random decisions and lp, en and reset changed at random (run outside CI). Flow variants, each
+   replaying the ideal model's decisions for the convert deck's inputs: gates on every group but the
+   switch phases, 136 µW; with the clkbuf_2 tree and no dummy loads, 81.6 µW; the switch phases gated
+   too, 73.5 µW; without the delay buffers, 65.4 µW (in use); a tree on the ungated clock alone, 62.7 µW
+   with the setup slack down from 0.68 to 0.36 ns (dropped).
+
 20 kS/s mode and power-down
 ---------------------------
 

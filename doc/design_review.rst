@@ -510,3 +510,21 @@ and the comparators' reference filters float to 0.80 V and are back within 16 µ
 after the ladder joins (fast); the ladder switches move the outer taps in by 2.3 and 3.1 mV at fast;
 a 20 kS/s frame is 1000 cycles, the warm-up after en rises is not flagged valid, and lp falling while
 idle starts a conversion three edges later whose code is valid (sequencer testbench).
+
+Review of the power count
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The routed sequencer, never counted, drew 248 µW at typical: 516 µW in all.
+     - minor
+     - Clock gates on every register group, a clkbuf_2 clock tree.
+     - Power row, with the sequencer's replayed power.

@@ -6,7 +6,7 @@ export DESIGN_NAME     = biera_ctrl
 export DESIGN_NICKNAME = biera_ctrl
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(project_dir)/rtl/biera_ctrl.sv
+export VERILOG_FILES      = $(project_dir)/rtl/biera_ctrl.sv $(project_dir)/rtl/biera_clock_gate.sv
 export SDC_FILE           = $(flow_dir)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -24,5 +24,10 @@ export HOLD_SLACK_MARGIN = 0.1
 # gained nothing here and cost about two minutes
 export GPL_ROUTABILITY_DRIVEN = 0
 export GPL_TIMING_DRIVEN      = 0
+
+# a clock tree of the smallest clock buffers, with no dummy loads and no delay buffers to match the
+# gated branches' latency. the platform's tree of clkbuf_16 cells took half of the sequencer's power,
+# and at 20 MHz the skew between branches costs only hold buffers
+export CTS_ARGS = -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load -no_insertion_delay
 
 export OR_SEED = 4711

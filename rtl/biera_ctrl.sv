@@ -129,32 +129,64 @@ module biera_ctrl (
     assign offset_code = rounded + 16'sd512;
     assign clamp = (offset_code < 16'sd0) || (offset_code > 16'sd1023);
 
-    // sequence counter and decisions
+    // most registers hold for tens of cycles of a conversion, and for all of an idle stretch, so
+    // each group takes its clock through a gate that passes only the edges on which it may change
+    logic clk_count, clk_decision, clk_gap, clk_result, clk_dac;
+    logic decide, dac_change;
+    assign decide = !idle_n && (next == 7'd54 || next == 7'd69 || next == 7'd84 || next == 7'd99);
+    // a dac level is loaded where its array joins and cleared where it leaves; the decision that it
+    // takes holds from the edge before the join until the next conversion
+    assign dac_change = next == 7'd55 || next == 7'd66 || next == 7'd70 || next == 7'd81
+                     || next == 7'd85 || next == 7'd96;
+
+    biera_clock_gate gate_count    (.clk(clk), .enable(next != cycle),       .gated(clk_count));
+    biera_clock_gate gate_decision (.clk(clk), .enable(decide),              .gated(clk_decision));
+    biera_clock_gate gate_gap      (.clk(clk), .enable(ending || idle),      .gated(clk_gap));
+    biera_clock_gate gate_result   (.clk(clk), .enable(ending && sampled),   .gated(clk_result));
+    biera_clock_gate gate_dac      (.clk(clk), .enable(dac_change),          .gated(clk_dac));
+
+    // sequence counter
+    always_ff @(posedge clk_count or negedge rst_n)
+        if (!rst_n)
+            cycle <= 7'(CYCLES - 1);
+        else
+            cycle <= next;
+
+    // decisions
+    always_ff @(posedge clk_decision or negedge rst_n) begin
+        if (!rst_n) begin
+            d1 <= '0;
+            d2 <= '0;
+            d3 <= '0;
+            d4 <= '0;
+        end else begin
+            if (next == 7'd54) d1 <= cmp;
+            if (next == 7'd69) d2 <= cmp;
+            if (next == 7'd84) d3 <= cmp;
+            if (next == 7'd99) d4 <= cmp;
+        end
+    end
+
+    always_ff @(posedge clk_gap or negedge rst_n)
+        if (!rst_n)
+            gap <= '0;
+        else
+            gap <= gap_n;
+
+    // mode and warm-up state
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle   <= 7'(CYCLES - 1);
-            d1      <= '0;
-            d2      <= '0;
-            d3      <= '0;
-            d4      <= '0;
             sampled <= 1'b0;
             warm    <= 1'b0;
             lp_sync <= 2'b00;
             en_sync <= 2'b11;
-            gap     <= '0;
             off     <= 1'b0;
             woke    <= 1'b0;
         end else begin
             lp_sync <= {lp_sync[0], lp};
             en_sync <= {en_sync[0], en};
-            gap     <= gap_n;
             off     <= off_n;
             woke    <= woke_n;
-            cycle   <= next;
-            if (!idle_n && next == 7'd54) d1 <= cmp;
-            if (!idle_n && next == 7'd69) d2 <= cmp;
-            if (!idle_n && next == 7'd84) d3 <= cmp;
-            if (!idle_n && next == 7'd99) d4 <= cmp;
             if (!idle_n && next == 7'd50) sampled <= 1'b1;
             // the cmfb settles over the first conversion, so its code is not flagged valid. a
             // power-down by en lasts as long as the host likes, and the cmfb capacitors lose their
@@ -168,97 +200,122 @@ module biera_ctrl (
     end
 
     // code rebuild
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            code       <= 10'd512;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
             code_valid <= 1'b0;
-            overrange  <= 1'b0;
-            estimate   <= '0;
-        end else begin
+        else
             code_valid <= ending && warm;
-            if (ending && sampled) begin
-                estimate  <= sum;
-                overrange <= clamp;
-                if (offset_code < 16'sd0)
-                    code <= 10'd0;
-                else if (offset_code > 16'sd1023)
-                    code <= 10'd1023;
-                else
-                    code <= offset_code[9:0];
-            end
+
+    always_ff @(posedge clk_result or negedge rst_n) begin
+        if (!rst_n) begin
+            code      <= 10'd512;
+            overrange <= 1'b0;
+            estimate  <= '0;
+        end else begin
+            estimate  <= sum;
+            overrange <= clamp;
+            if (offset_code < 16'sd0)
+                code <= 10'd0;
+            else if (offset_code > 16'sd1023)
+                code <= 10'd1023;
+            else
+                code <= offset_code[9:0];
         end
     end
 
-    // switch phases, registered so that every control changes right after its edge
-    // a_vin, mux_in and c_sig open on the sampling edge with the top plates and comparator gates;
-    // their drivers release them a few ns later, so the input need hold only for those ns
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            {a_vin, a_top, a_cfr, amp_rst, out_short, cm_share, mux_in} <= '1;
-            {a_amp, a_out, a_park, a_xv} <= '0;
-            {b_top, b_cfr, b_park, b_xv} <= '1;
-            {b_amp, b_out} <= '0;
-            {cm_charge, mux_out, c_gate, c_sig, c_tap, strobe} <= '0;
+    // dac levels of the amplifying array, from the decision just registered
+    always_ff @(posedge clk_dac or negedge rst_n) begin
+        if (!rst_n)
             {a_hi, a_lo, b_hi, b_lo} <= '0;
-            {amp_pd, lad_pd} <= '0;
-        end else begin
-            a_vin  <= during(next, 97, 99) || during(next, 0, 49);
-            a_top  <= during(next, 97, 99) || during(next, 0, 49) || during(next, 67, 79);
-            a_cfr  <= during(next, 97, 99) || during(next, 0, 53) || during(next, 67, 83);
-            a_amp  <= during(next, 55, 65) || during(next, 85, 95);
-            a_out  <= during(next, 70, 80);
-            a_park <= during(next, 67, 68);
-            a_xv   <= during(next, 55, 68) || during(next, 85, 95);
-
-            b_top  <= during(next, 82, 99) || during(next, 0, 64);
-            b_cfr  <= during(next, 82, 99) || during(next, 0, 68);
-            b_park <= during(next, 82, 99) || during(next, 0, 53);
-            b_xv   <= during(next, 70, 99) || during(next, 0, 53);
-            // in a 20 kS/s gap b's output and park switches together hold the sleeping amplifier's
-            // outputs at vcm. not while en is low: over milliseconds the first stage leaks up until
-            // the second stage conducts, and it would then draw milliamperes from vcm
-            b_out  <= during(next, 55, 65) || (idle_n && !off_n);
-            b_amp  <= during(next, 70, 80);
-
-            // dac levels of the amplifying array, from the decision just registered
+        else begin
             a_hi <= during(next, 55, 65) ? d1 : during(next, 85, 95) ? d3 : '0;
             a_lo <= during(next, 55, 65) ? ~d1 : during(next, 85, 95) ? ~d3 : '0;
             b_hi <= during(next, 70, 80) ? d2 : '0;
             b_lo <= during(next, 70, 80) ? ~d2 : '0;
-
-            amp_rst <= during(next, 97, 99) || during(next, 0, 53);
-            // the short closes one cycle after an array leaves the summing node
-            out_short <= during(next, 97, 99) || during(next, 0, 54) || during(next, 67, 69) || during(next, 82, 84);
-            // after reset the cmfb capacitors hold no defined charge, so the first track
-            // refreshes them every four cycles before the normal gap-only refresh. a residue that
-            // rails pulls the shorted outputs and the cmfb gate below ground in the gaps, where the
-            // switch junctions take charge off the held plates, so the track after a clamped code
-            // refreshes them the same way
-            //
-            // a woken amplifier comes up with its cmfb capacitors off by up to 0.3 v, because its
-            // outputs swing to ground while the bias returns, so a woken conversion refreshes them the
-            // same way from its first track cycle
-            if ((!sampled || woke_n || (ending ? clamp : overrange)) && during(next, 0, 47)) begin
-                cm_share  <= next[1:0] == 2'd0;
-                cm_charge <= next[1:0] == 2'd2;
-            end else begin
-                cm_share  <= during(next, 97, 99) || during(next, 0, 48) || during(next, 52, 53)
-                          || during(next, 67, 68) || during(next, 82, 83);
-                cm_charge <= during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
-            end
-
-            mux_in  <= during(next, 97, 99) || during(next, 0, 49);
-            mux_out <= during(next, 52, 95);
-            c_gate  <= during(next, 0, 49) || during(next, 55, 64) || during(next, 70, 79) || during(next, 85, 94);
-            c_sig   <= during(next, 0, 49) || during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
-            c_tap   <= during(next, 52, 53) || during(next, 67, 68) || during(next, 82, 83) || during(next, 97, 98);
-            strobe  <= (next == 7'd53) || (next == 7'd68) || (next == 7'd83) || (next == 7'd98);
-
-            // power-down while idle; a woken conversion starts its amplifier with the track, 2.75 us
-            // ahead of the first amplification, and its ladder 12 cycles ahead of the first tap phase
-            amp_pd <= idle_n;
-            lad_pd <= idle_n || (woke_n && int'(next) < LADDER_WAKE);
         end
+    end
+
+    // switch phases, registered so that every control changes right after its edge. they take a
+    // clock edge only where some control changes
+    typedef struct packed {
+        logic a_vin, a_top, a_amp, a_cfr, a_out, a_park, a_xv, b_top, b_amp, b_cfr, b_out, b_park, b_xv;
+        logic amp_rst, out_short, cm_share, cm_charge, mux_in, mux_out, c_gate, c_sig, c_tap, strobe;
+        logic amp_pd, lad_pd;
+    } phases_t;
+
+    phases_t want, held;
+    logic clk_phase;
+    biera_clock_gate gate_phase (.clk(clk), .enable(want != held), .gated(clk_phase));
+
+    assign {a_vin, a_top, a_amp, a_cfr, a_out, a_park, a_xv, b_top, b_amp, b_cfr, b_out, b_park, b_xv,
+            amp_rst, out_short, cm_share, cm_charge, mux_in, mux_out, c_gate, c_sig, c_tap, strobe,
+            amp_pd, lad_pd} = held;
+
+    always_ff @(posedge clk_phase or negedge rst_n)
+        if (!rst_n) begin
+            held <= '0;
+            {held.a_vin, held.a_top, held.a_cfr, held.amp_rst, held.out_short, held.cm_share, held.mux_in} <= '1;
+            {held.b_top, held.b_cfr, held.b_park, held.b_xv} <= '1;
+        end else
+            held <= want;
+
+    // icarus warns on a part-select of next inside always_comb, so the refresh phase is taken outside
+    logic [1:0] quarter;
+    assign quarter = next[1:0];
+
+    // a_vin, mux_in and c_sig open on the sampling edge with the top plates and comparator gates;
+    // their drivers release them a few ns later, so the input need hold only for those ns
+    always_comb begin
+        want.a_vin  = during(next, 97, 99) || during(next, 0, 49);
+        want.a_top  = during(next, 97, 99) || during(next, 0, 49) || during(next, 67, 79);
+        want.a_cfr  = during(next, 97, 99) || during(next, 0, 53) || during(next, 67, 83);
+        want.a_amp  = during(next, 55, 65) || during(next, 85, 95);
+        want.a_out  = during(next, 70, 80);
+        want.a_park = during(next, 67, 68);
+        want.a_xv   = during(next, 55, 68) || during(next, 85, 95);
+
+        want.b_top  = during(next, 82, 99) || during(next, 0, 64);
+        want.b_cfr  = during(next, 82, 99) || during(next, 0, 68);
+        want.b_park = during(next, 82, 99) || during(next, 0, 53);
+        want.b_xv   = during(next, 70, 99) || during(next, 0, 53);
+        // in a 20 kS/s gap b's output and park switches together hold the sleeping amplifier's
+        // outputs at vcm. not while en is low: over milliseconds the first stage leaks up until
+        // the second stage conducts, and it would then draw milliamperes from vcm
+        want.b_out  = during(next, 55, 65) || (idle_n && !off_n);
+        want.b_amp  = during(next, 70, 80);
+
+        want.amp_rst = during(next, 97, 99) || during(next, 0, 53);
+        // the short closes one cycle after an array leaves the summing node
+        want.out_short = during(next, 97, 99) || during(next, 0, 54) || during(next, 67, 69) || during(next, 82, 84);
+        // after reset the cmfb capacitors hold no defined charge, so the first track
+        // refreshes them every four cycles before the normal gap-only refresh. a residue that
+        // rails pulls the shorted outputs and the cmfb gate below ground in the gaps, where the
+        // switch junctions take charge off the held plates, so the track after a clamped code
+        // refreshes them the same way
+        //
+        // a woken amplifier comes up with its cmfb capacitors off by up to 0.3 v, because its
+        // outputs swing to ground while the bias returns, so a woken conversion refreshes them the
+        // same way from its first track cycle
+        if ((!sampled || woke_n || (ending ? clamp : overrange)) && during(next, 0, 47)) begin
+            want.cm_share  = quarter == 2'd0;
+            want.cm_charge = quarter == 2'd2;
+        end else begin
+            want.cm_share  = during(next, 97, 99) || during(next, 0, 48) || during(next, 52, 53)
+                           || during(next, 67, 68) || during(next, 82, 83);
+            want.cm_charge = during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
+        end
+
+        want.mux_in  = during(next, 97, 99) || during(next, 0, 49);
+        want.mux_out = during(next, 52, 95);
+        want.c_gate  = during(next, 0, 49) || during(next, 55, 64) || during(next, 70, 79) || during(next, 85, 94);
+        want.c_sig   = during(next, 0, 49) || during(next, 55, 65) || during(next, 70, 80) || during(next, 85, 95);
+        want.c_tap   = during(next, 52, 53) || during(next, 67, 68) || during(next, 82, 83) || during(next, 97, 98);
+        want.strobe  = (next == 7'd53) || (next == 7'd68) || (next == 7'd83) || (next == 7'd98);
+
+        // power-down while idle; a woken conversion starts its amplifier with the track, 2.75 us
+        // ahead of the first amplification, and its ladder 12 cycles ahead of the first tap phase
+        want.amp_pd = idle_n;
+        want.lad_pd = idle_n || (woke_n && int'(next) < LADDER_WAKE);
     end
 
 endmodule

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import runs  # noqa: E402
 
-RTL = ROOT / "rtl" / "biera_ctrl.sv"
+RTL = [ROOT / "rtl" / "biera_ctrl.sv", ROOT / "rtl" / "biera_clock_gate.sv"]
 CASES = ROOT / "tests" / "cases" / "logic_decisions.txt"
 BENCHES = {"tb_logic": ["failures"], "tb_reset": ["unknown_outputs", "reset_failures"]}
 REPORTED = 20
@@ -40,7 +40,7 @@ def figures(text, names):
 
 def run(bench, folder):
     image = folder / f"{bench}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", bench, str(RTL),
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", bench, *map(str, RTL),
                             str(ROOT / "tests" / f"{bench}.sv")], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"{bench} does not build:\n{build.stderr}")

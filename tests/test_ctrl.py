@@ -100,7 +100,8 @@ def trace(tmp_path_factory):
     conversions = read_cases(CASES)
     (folder / "decisions.mem").write_text("\n".join(code for conversion in conversions for code in conversion) + "\n")
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "tb.vvp"), "-s", "tb_biera_ctrl",
-                    str(ROOT / "rtl" / "biera_ctrl.sv"), str(ROOT / "tests" / "tb_biera_ctrl.sv")], check=True)
+                    str(ROOT / "rtl" / "biera_ctrl.sv"), str(ROOT / "rtl" / "biera_clock_gate.sv"),
+                    str(ROOT / "tests" / "tb_biera_ctrl.sv")], check=True)
     done = subprocess.run(["vvp", "-n", "tb.vvp", f"+count={4 * len(conversions)}"], cwd=folder,
                           capture_output=True, text=True, timeout=120, check=True)
     rows = []

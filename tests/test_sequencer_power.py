@@ -17,7 +17,7 @@ import sequencer_power as sequencer  # noqa: E402
 from model import biera_model  # noqa: E402
 
 KIT = os.environ.get("PDK_ROOT", "")
-RTL = [ROOT / "rtl" / "biera_ctrl.sv"]
+RTL = [ROOT / "rtl" / "biera_ctrl.sv", ROOT / "rtl" / "biera_clock_gate.sv"]
 
 # fired comparators of the convert deck's inputs in an ideal converter, conversion 1 to 17
 ONES = {1: (3, 6, 5, 6), 2: (0, 2, 2, 5), 3: (7, 5, 5, 2), 4: (0, 5, 2, 2), 5: (7, 2, 5, 5), 6: (1, 2, 3, 2),

@@ -45,7 +45,7 @@ idles powered down until en rises.
 | biera_mdac | spice/biera_mdac.spice | arrays, switches, standard-cell drivers, amplifier |
 | biera_subadc | spice/biera_subadc.spice | input multiplexer, ladder, seven comparators, drivers |
 | biera_analog | spice/biera_analog.spice | analog top |
-| biera_ctrl | rtl/biera_ctrl.sv, flow/ | sequencer and code rebuild; placed and routed by the PDK's stock OpenROAD flow on sky130hd |
+| biera_ctrl | rtl/biera_ctrl.sv, rtl/biera_clock_gate.sv, flow/ | sequencer and code rebuild, each register group behind a clock gate that passes only the edges on which it may change; placed and routed by the PDK's stock OpenROAD flow on sky130hd |
 | model | model/biera_model.py | behavioural model of the conversion with every error term, fed by block runs at each corner |
 
 The drawn core is biera_ota and biera_caparray. Each is a Magic Tcl script that places the PDK's device
@@ -137,7 +137,8 @@ mismatch draws.
 | Hold: first residue with the input stepped full scale 5 ns after the sampling edge, less held (project row) | ±0.5 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | extracted core | met |
 | Overrange: first residue of a 0.2 V conversion after a +1.5 V one, less without it (project row) | ±0.5 LSB | −0.055 LSB | −0.074 LSB | −0.024 LSB | extracted core | met |
 | Overrange: output common mode at that residue, less without it (project row) | ±5 mV | −1.9 mV | −1.7 mV | −2.6 mV | extracted core | met |
-| Power, supply and references | ≤ 500 µW at typical | 267.5 µW | (198.7 µW) | (399.4 µW) | extracted core | met |
+| Power, supply and references, with the routed sequencer | ≤ 500 µW at typical | 332.9 µW | (analog part 198.7 µW) | (analog part 399.4 µW) | extracted core and routed sequencer | met |
+| Routed sequencer's share of that power, at 200 kS/s (project row) | reported | 65.4 µW | | | routed, OpenSTA | reported |
 | Model ENOB, 0.98 V sine, parameters from the block runs of the corner | ≥ 9.0 bits | 9.644 | 9.645 | 9.623 | model | met |
 | Model against transistors, largest code difference over the 16 inputs and zero | ≤ 1 LSB | 1 | 0 | 1 | model and extracted core | met |
 | Model against transistors, largest difference of the 16-bit estimate, in steps of 2^−14 V (project row) | ≤ 28 | 22 | 2 | 22 | model and extracted core | met |
@@ -152,7 +153,7 @@ mismatch draws.
 | 20 kS/s: ladder taps before the first strobe of woken conversions, less at 200 kS/s (project row) | ±1 mV | 0.40 mV | 0.38 mV | 0.32 mV | extracted core | met |
 | Logic bench, failed checks | 0 | 0 | | | RTL | met |
 | Reset test, outputs unknown after reset | 0 | 0 | | | RTL | met |
-| Routed sequencer, worst setup and hold slack over slow and fast Liberty with a 5 % derate | ≥ 0 ns | 1.814 ns, 0.093 ns | | | routed | met |
+| Routed sequencer, worst setup and hold slack over slow and fast Liberty with a 5 % derate | ≥ 0 ns | 0.679 ns, 0.108 ns | | | routed | met |
 | Routed sequencer, detailed-route violations | 0 | 0 | | | routed | met |
 
 The drawn core's own rows, from the same run, on the extracted cells:
@@ -166,8 +167,13 @@ The drawn core's own rows, from the same run, on the extracted cells:
 
 DRC (KLayout and Magic) and LVS pass on both cells. Power is the supply's plus what each bench
 reference delivers, averaged over every judged conversion; power at the slow and fast corners is
-printed for information. The logic runs under d_cosim and draws nothing in ngspice, so its power is not
-included. The model's figures come from the Python model with the parameters of that corner's block
+printed for information. The sequencer runs under d_cosim in the converter decks and draws nothing
+there, so at the typical corner the convert bench routes it with the flow script, replays the
+converter run's decisions on the routed netlist in Icarus over the same conversions, and adds the power
+that OpenSTA reads from that activity, the flow's parasitics and the typical Liberty (analog part
+267.45 µW, sequencer 65.42 µW: clock tree 18.30, flip-flops 23.31, logic 23.81). At slow and fast the
+kit has no Liberty set at the corner's supply and temperature, so only the analog part is printed. The
+20 kS/s and standby rows count the analog part alone. The model's figures come from the Python model with the parameters of that corner's block
 runs, printed by the convert bench and kept in `records/model.md` with the model's INL, DNL and ENOB
 against amplitude. The estimate row's limit of 28 steps follows from the model's error terms
 (datasheet, Model): where model and transistors take other decisions, their estimates part by whole
@@ -205,9 +211,8 @@ from the one that CI ran only by two 5 fF wire estimates in the sub-ADC.
 The thresholds row's worst sample moved from 9.5 mV to 15.5 mV (sample 23, comparator 6). The
 sub-ADC netlist gained the release delay cells ahead of the comparators, and a fixed-seed sample draws
 its mismatch in netlist order, so every sample of this run is a new draw of the comparators (design
-notes, New mismatch draws in the sub-ADC). The sequencer routes on sky130hd in 1,196 cells (280 of them
-taps, 113 flip-flops) with 10,110 µm² of cells on a 23,372 µm² die. The flow took 8.6 minutes inside
-CI.
+notes, New mismatch draws in the sub-ADC). The sequencer routes on sky130hd in 1,377 cells (335 of them
+taps, 132 flip-flops and 6 clock gates) with 10,981 µm² of cells on a 27,159 µm² die.
 
 ## Run time
 
@@ -293,7 +298,7 @@ back-to-back attempt. The converter run at one corner took 16.9 to 17.7 min on o
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
 ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13, Magic, Netgen, KLayout, the sky130A PDK
-under `$PDK_ROOT`, and OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`. The Python
+under `$PDK_ROOT`, and OpenROAD with OpenSTA (`sta`), Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`. The Python
 scripts need numpy and scipy, and the plot scripts matplotlib. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every failing item is on the pending list, `signoff/pending`, with its reason.
 
