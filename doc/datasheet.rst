@@ -276,7 +276,7 @@ it is read is not seen.
 Electrical characteristics
 --------------------------
 
-All figures in this section come from the CI run of commit a4a0b96 (a whole ``.ci/run`` in a clean
+All figures in this section come from the CI run of commit 19b98d3 (a whole ``.ci/run`` in a clean
 clone, SIGNOFF PASS on both configurations). The netlist column says what was simulated: "extracted
 core" means the drawn amplifier and capacitor array from their C-only extraction with every other
 block from its schematic; "amplifier schematic" means the amplifier's schematic core with the extracted
@@ -545,7 +545,7 @@ typical corner's 1 µW limit, which those corners do not carry: in the operating
 Power
 -----
 
-Power at the typical corner, from the CI run of commit a4a0b96 (extracted core). At 200 kS/s it is
+Power at the typical corner, from the CI run of commit 19b98d3 (extracted core and routed sequencer). At 200 kS/s it is
 averaged over every judged conversion of the convert bench, at 20 kS/s over eight whole 1000-cycle
 frames of the converter run at 20 kS/s. A reference that sinks current is not credited.
 
@@ -879,7 +879,6 @@ CMFB charge lost at every wake). A clamped code followed by a gap was checked in
 in a converter run. The power with en low at the slow and fast corners, 1.6 µW and 3.04 µW,
 lies above the 1 µW that the typical corner is held to.
 
-CI does not meet its own budget of 180 core-minutes on every run (179 to 245 in the runs of commits
-80754f2 to 78c7608 on one machine, see the README, Run time), and one converter run at one
-corner has taken more than its target of 20 minutes on one thread (20.3 to 21.6 min in the run of
-c149368). The item stands in ``signoff/pending``.
+CI does not meet its own budget of 180 core-minutes (269.3 in the run of commit 19b98d3, see the
+README, Run time), and the converter runs at 20 kS/s take more than their target of 25 minutes on one
+thread (33.6 to 34.5 min in that run). The item stands in ``signoff/pending``.

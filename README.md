@@ -110,7 +110,7 @@ flagged valid. The datasheet's timing section has the details.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a clean clone of commit a4a0b96, with an
+Every figure below comes from one whole run of `.ci/run` in a clean clone of commit 19b98d3, with an
 empty HOME and a read-only copy of the shared documents beside it. It ran `signoff run` on
 signoff/biera_core.toml and on signoff/biera.toml, and both ended SIGNOFF PASS. Benches that use
 biera_ota or biera_caparray simulate their extraction (C only), except the stability bench and the
@@ -215,6 +215,15 @@ notes, New mismatch draws in the sub-ADC). The sequencer routes on sky130hd in 1
 taps, 132 flip-flops and 6 clock gates) with 10,981 µm² of cells on a 27,159 µm² die.
 
 ## Run time
+
+The whole of `.ci/run` on the clean clone of commit 19b98d3, which counts the routed sequencer in the
+power row, took 2,164 s (36 min) of wall time and 269.3 core-minutes on this idle 8-core machine. The
+convert bench at the typical corner now routes the sequencer with the flow script on one thread beside
+its converter runs (10.3 minutes in CI, ending 23 minutes before the 20 kS/s converter run), and the
+flow bench runs on one thread instead of eight, which on this machine took 4.7 core-minutes against
+9.8 for the same netlist, so the saving pays for the convert bench's route. The 20 kS/s converter
+runs took 33.6 to 34.5 minutes in this run and set its length, past their 25-minute target. The run
+stays under 45 minutes but past its 30-minute aim, and the item stays in `signoff/pending`.
 
 The whole of `.ci/run` on the clean clone of commit a4a0b96, which adds the 20 kS/s mode, took 2,485 s
 (41 min) of wall time and 304.7 core-minutes on this idle 8-core machine, against 1,456 s and 184.7
