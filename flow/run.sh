@@ -10,8 +10,9 @@ variant=base
 rm -rf "$work"/{logs,objects,reports,results}/sky130hd/biera_ctrl/$variant
 mkdir -p "$work"
 
-# yosys's abc can hang in a session without TERM unless TMPDIR is set, and short
-TMPDIR="$(mktemp -d /tmp/biera_flow.XXXXXX)"
+# yosys's abc can hang in a session without TERM unless TMPDIR is set and short, which a folder
+# inside a sign-off run is not
+TMPDIR="$(mktemp -d -t biera_flow.XXXXXX)"
 export TMPDIR
 trap 'rm -rf "$TMPDIR"' EXIT
 

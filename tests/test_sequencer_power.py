@@ -73,6 +73,49 @@ def test_replay_with_too_few_decisions_fails(tmp_path):
         sequencer.replay(RTL, short, tmp_path, (1, 18), KIT)
 
 
+SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "biera_ctrl"
+*DATE "none"
+*VENDOR "none"
+*PROGRAM "none"
+*VERSION "1"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*PORTS
+clk I
+a I
+y O
+
+*D_NET y {load}
+*CONN
+*P y O
+*I u:Y O
+*CAP
+1 y {load}
+*RES
+1 u:Y y 1
+*END
+
+*D_NET a 0
+*CONN
+*P a I
+*I u:A I
+*CAP
+1 a 0
+*RES
+1 a u:A 1
+*END
+"""
+
+
 def vcd(path, period_ns, cycles=20):
     """The inverter's input toggling with the period given, from 0 for the number of cycles."""
     lines = ["$timescale 1ps $end", "$scope module sequencer_replay $end", "$scope module dut $end",
@@ -85,11 +128,17 @@ def vcd(path, period_ns, cycles=20):
     return path
 
 
-def inverter_power(tmp_path, period_ns, spef=CASES / "inverter.spef"):
-    folder = tmp_path / f"run{period_ns}_{spef.stem}"
+def spef(path, load_pf):
+    """Parasitics of the inverter's two nets, with the load given on its output."""
+    path.write_text(SPEF.format(load=load_pf))
+    return path
+
+
+def inverter_power(tmp_path, period_ns, load_pf=0.01):
+    folder = tmp_path / f"run{period_ns}_{load_pf}"
     folder.mkdir()
-    return sequencer.power(CASES / "inverter.v", CASES / "inverter.sdc", spef, vcd(folder / "in.vcd", period_ns),
-                           folder, KIT)
+    return sequencer.power(CASES / "inverter.v", CASES / "inverter.sdc", spef(folder / "in.spef", load_pf),
+                           vcd(folder / "in.vcd", period_ns), folder, KIT)
 
 
 def test_power_of_a_known_load(tmp_path):
@@ -105,10 +154,7 @@ def test_power_of_a_known_load(tmp_path):
     assert slow["Combinational"] == pytest.approx(fast["Combinational"] / 2, rel=0.01)
 
     # the parasitics are read: 10 fF more on the output adds about 0.648 uW
-    heavier = tmp_path / "heavier.spef"
-    heavier.write_text((CASES / "inverter.spef").read_text().replace("*D_NET y 0.01", "*D_NET y 0.02")
-                       .replace("1 y 0.01", "1 y 0.02"))
-    loaded = inverter_power(tmp_path, 50.0, heavier)
+    loaded = inverter_power(tmp_path, 50.0, 0.02)
     assert loaded["Combinational"] - fast["Combinational"] == pytest.approx(0.648, rel=0.1)
 
 
@@ -119,7 +165,8 @@ def test_pins_left_without_activity_fail(tmp_path):
     path = vcd(folder / "in.vcd", 50.0)
     path.write_text(path.read_text().replace("$var wire 1 \" Y $end", "$var wire 1 \" Z $end"))
     with pytest.raises(sequencer.PowerError):
-        sequencer.power(CASES / "inverter.v", CASES / "inverter.sdc", CASES / "inverter.spef", path, folder, KIT)
+        sequencer.power(CASES / "inverter.v", CASES / "inverter.sdc", spef(folder / "in.spef", 0.01), path, folder,
+                        KIT)
 
 
 REPORT = {group: {"internal": 1e-6, "switching": 2e-6, "leakage": 1e-9, "total": total}
