@@ -223,7 +223,10 @@ its converter runs (10.3 minutes in CI, ending 23 minutes before the 20 kS/s con
 flow bench runs on one thread instead of eight, which on this machine took 4.7 core-minutes against
 9.8 for the same netlist, so the saving pays for the convert bench's route. The 20 kS/s converter
 runs took 33.6 to 34.5 minutes in this run and set its length, past their 25-minute target. The run
-stays under 45 minutes but past its 30-minute aim, and the item stays in `signoff/pending`.
+of commit e1af158, which changes only the flow script's temporary folder and a test, took 2,469 s
+(41 min) and 305.1 core-minutes on the same idle machine with every figure the same, its 20 kS/s
+converter runs 39.1 to 39.5 minutes. The run stays under 45 minutes but past its 30-minute aim, and
+the item stays in `signoff/pending`.
 
 The whole of `.ci/run` on the clean clone of commit a4a0b96, which adds the 20 kS/s mode, took 2,485 s
 (41 min) of wall time and 304.7 core-minutes on this idle 8-core machine, against 1,456 s and 184.7
