@@ -301,8 +301,8 @@ def main(environment):
     for name in WAKE[1]:
         print(f"wake_{name} = {wake[name]:.6g}")
 
-    printed = {"dc_error_lsb", "offset_lsb", "power_uw", "analog_power_uw", "out_cm_error_mv", "enob", "sinad_db", "agree_lsb",
-               "agree_estimate", "decisions_differing", "converter_span_v"}
+    printed = {"dc_error_lsb", "offset_lsb", "power_uw", "analog_power_uw", "out_cm_error_mv", "enob", "sinad_db",
+               "agree_lsb", "agree_estimate", "decisions_differing", "converter_span_v"}
     for label in dict.fromkeys(" and ".join(labels[field]) for field in values):
         print("# " + (f"from the {label}" if label else "set in the model"))
         for field in values:
