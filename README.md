@@ -225,8 +225,12 @@ flow bench runs on one thread instead of eight, which on this machine took 4.7 c
 runs took 33.6 to 34.5 minutes in this run and set its length, past their 25-minute target. The run
 of commit e1af158, which changes only the flow script's temporary folder and a test, took 2,469 s
 (41 min) and 305.1 core-minutes on the same idle machine with every figure the same, its 20 kS/s
-converter runs 39.1 to 39.5 minutes. The run stays under 45 minutes but past its 30-minute aim, and
-the item stays in `signoff/pending`.
+converter runs 39.1 to 39.5 minutes. The run of commit 102d66b, which changes only a line's wrapping
+and the pending list, took 2,788 s (46.5 min) and 344.0 core-minutes with every figure the same, its
+20 kS/s converter runs about 45 minutes: past the 45-minute limit. The same work took 269.3 to 344.0
+core-minutes in these three runs, so the machine's speed moved by a quarter between them, and the
+20 kS/s converter run, on one thread, sets CI's length. CI is past its 30-minute aim in every run and
+past its 45-minute limit in one, and the item stays in `signoff/pending`.
 
 The whole of `.ci/run` on the clean clone of commit a4a0b96, which adds the 20 kS/s mode, took 2,485 s
 (41 min) of wall time and 304.7 core-minutes on this idle 8-core machine, against 1,456 s and 184.7
