@@ -4,8 +4,9 @@ BIERA cyclic ADC
 BIERA is a fully differential cyclic analog-to-digital converter for SKY130. It converts a ±1 V
 differential input into a 10-bit code at 200 kS/s from one supply of 1.62 to 1.98 V over 0 to 85 °C.
 The clock, the references and the common-mode voltages are supplied by the host, and there is no trim.
-A 20 kS/s mode powers the amplifier and the ladder down between conversions, and a power-down pin
-stops the converter between conversions for as long as the host holds it low.
+A 20 kS/s mode powers the bias, the amplifier and the ladder down between conversions, and a
+power-down pin holds them down for as long as the host holds it low. The sequencer keeps its clock in
+both, and its power is measured at 200 kS/s alone (see Power).
 
 The converter uses adaptive sub-ranging, as described in K. Jędrzejewski, "The Matlab Toolbox for
 Simulation Analysis and Design Support of New Adaptive Sub-ranging A/D Converters", sections II and III.
@@ -129,8 +130,9 @@ Pins
      - High selects 20 kS/s. Passes a two-flop synchroniser and is read between conversions only.
    * - en
      - in
-     - Low powers the converter down after the conversion in progress. Passes a two-flop
-       synchroniser. Reads as high from reset until two edges after its release.
+     - Low powers the bias, the amplifier and the ladder down after the conversion in progress; the
+       sequencer keeps its clock. Passes a two-flop synchroniser. Reads as high from reset until two
+       edges after its release.
    * - phase controls
      - out
      - Track, top-plate, amplify, DAC, park and Cf reset lines for arrays A and B; amplifier input
@@ -500,13 +502,15 @@ the standby bench (``benches/standby.sp``, 100 ms into a power-down).
      - 9.645
      - 9.623
      - model
-   * - Power, supply and references, over eight whole frames
+   * - Power of the analog part, supply and references, over eight whole frames; sequencer
+       excluded, not measured at 20 kS/s (65.4 µW at 200 kS/s)
      - ≤ 40 µW at typical
      - 24.6 µW
      - (19.2 µW)
      - (40.1 µW)
      - extracted core
-   * - Power with en low, 90 to 100 ms into the power-down
+   * - Power of the analog part with en low, 90 to 100 ms into the power-down; sequencer
+       excluded, not measured with en low (65.4 µW at 200 kS/s)
      - ≤ 1 µW at typical
      - 0.0191 µW
      - (1.6 µW)
@@ -537,17 +541,20 @@ the standby bench (``benches/standby.sp``, 100 ms into a power-down).
      - 0.32 mV
      - extracted core
 
-A woken amplifier has 2.75 µs from the start of the track to its first amplification, and its bias
-comes within 1 % in 0.44 to 0.54 µs (the wake-up time). The ladder joins 0.6 µs before its first tap
-phase and settles within tens of nanoseconds. The power with en low at slow and fast lies above the
-typical corner's 1 µW limit, which those corners do not carry: in the operating point at slow about 1 µA flows through the transistors of the kit's delay cells in the switch drivers, about 70 nA a device with every input at a rail, which was not traced further, and at fast it is leakage at 85 °C.
+A woken amplifier has 2.75 µs from the start of the track to its first amplification, and its bias comes
+within 1 % in 0.44 to 0.54 µs (the wake-up time). The ladder joins 0.6 µs before its first tap phase and
+settles within tens of nanoseconds. The analog part's power with en low at slow and fast lies above the
+typical corner's 1 µW limit, which those corners do not carry: in the operating point at slow about 1 µA
+flows through the transistors of the kit's delay cells in the switch drivers, about 70 nA a device with
+every input at a rail, which was not traced further, and at fast it is leakage at 85 °C.
 
 Power
 -----
 
-Power at the typical corner, from the CI run of commit 19b98d3 (extracted core and routed sequencer). At 200 kS/s it is
-averaged over every judged conversion of the convert bench, at 20 kS/s over eight whole 1000-cycle
-frames of the converter run at 20 kS/s. A reference that sinks current is not credited.
+Power at the typical corner, from the CI run of commit 19b98d3 (extracted core and routed sequencer).
+At 200 kS/s it is averaged over every judged conversion of the convert bench, at 20 kS/s over eight
+whole 1000-cycle frames of the converter run at 20 kS/s. A reference that sinks current is not
+credited.
 
 .. list-table::
    :header-rows: 1
@@ -573,29 +580,31 @@ frames of the converter run at 20 kS/s. A reference that sinks current is not cr
      - 24.6 µW
    * - biera_ctrl, routed: clock tree 18.3 µW, flip-flops 23.3 µW, logic 23.8 µW
      - 65.4 µW
-     - not counted
+     - not measured
    * - Total
      - 332.9 µW
-     - 24.6 µW, sequencer not counted
+     - 24.6 µW, analog part alone, sequencer not measured
    * - Energy a conversion
      - 1.66 nJ
-     - 1.23 nJ, sequencer not counted
+     - 1.23 nJ, sequencer not measured
    * - Walden figure of merit, P / (2^ENOB · fs), with the model ENOB of the row above
      - 2.08 pJ (ENOB 9.644)
-     - 1.54 pJ (ENOB 9.644), sequencer not counted
+     - 1.54 pJ (ENOB 9.644), sequencer not measured
 
-At 20 kS/s the amplifier and bias draw their full current for the 100 cycles of each conversion and
-the ladder for its last 60, and the rest of the frame costs only leakage. The 200 kS/s figures are the
-convert bench's. At the slow and fast corners the analog part draws 198.7 and 399.4 µW at 200 kS/s and 19.2 and 40.1 µW
-at 20 kS/s. With en low the converter draws 0.0191 µW at typical.
+At 20 kS/s the amplifier and bias draw their full current for the 100 cycles of each conversion and the
+ladder for its last 60, and the rest of the frame costs the analog part only leakage. The 200 kS/s
+figures are the convert bench's. At the slow and fast corners the analog part draws 198.7 and 399.4 µW
+at 200 kS/s and 19.2 and 40.1 µW at 20 kS/s. With en low the analog part draws 0.0191 µW at typical.
 
-The sequencer runs under d_cosim in the converter benches and draws nothing there. At 200 kS/s and
-the typical corner the convert bench routes it with the flow script, replays the converter run's
-decisions on the routed netlist in Icarus over the same conversions, and reads its power with OpenSTA
-from that activity, the flow's parasitics and the typical Liberty. The kit's Liberty sets do not match
-the slow and fast corners, so the totals there are the analog part's. At 20 kS/s and with en low the
-sequencer is not counted. Its clock runs in both states, because the sequencer reads lp and en on the
-clock.
+The sequencer runs under d_cosim in the converter benches and draws nothing there. At 200 kS/s and the
+typical corner the convert bench routes it with the flow script, replays the converter run's decisions
+on the routed netlist in Icarus over the same conversions, and reads its power with OpenSTA from that
+activity, the flow's parasitics and the typical Liberty. The kit's Liberty sets do not match the slow
+and fast corners, so the totals there are the analog part's. The replay holds lp low and en high, so
+the sequencer is measured at 200 kS/s alone: the 20 kS/s column, the power-down row and the energy and
+Walden figures at 20 kS/s count the analog part and leave the sequencer out. Its clock runs in both
+states, because the sequencer reads lp and en on the clock, so the converter's whole power at 20 kS/s
+and with en low is not known, and the 1 µW row with en low holds for the analog part alone.
 
 Model
 -----
@@ -876,8 +885,9 @@ by mismatch). The thresholds through the amplifier path are judged at output com
 At 20 kS/s the CMFB gate goes below ground for a moment at every wake, as in an overrange, because the
 outputs swing while the bias returns, and the woken track's refresh restores the charge (design notes,
 CMFB charge lost at every wake). A clamped code followed by a gap was checked in the logic alone, not
-in a converter run. The power with en low at the slow and fast corners, 1.6 µW and 3.04 µW,
-lies above the 1 µW that the typical corner is held to.
+in a converter run. The analog part's power with en low at the slow and fast corners, 1.6 µW and
+3.04 µW, lies above the 1 µW that the typical corner is held to. The sequencer's power at 20 kS/s and
+with en low is not measured (see Power).
 
 CI does not meet its own budget of 180 core-minutes (269.3 in the run of commit 19b98d3, see the
 README, Run time), and the converter runs at 20 kS/s take more than their target of 25 minutes on one
