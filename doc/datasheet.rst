@@ -503,14 +503,14 @@ the standby bench (``benches/standby.sp``, 100 ms into a power-down).
      - 9.623
      - model
    * - Power of the analog part, supply and references, over eight whole frames; sequencer
-       excluded, not measured at 20 kS/s (65.4 µW at 200 kS/s)
+       excluded: not measured at 20 kS/s, 65.4 µW at 200 kS/s
      - ≤ 40 µW at typical
      - 24.6 µW
      - (19.2 µW)
      - (40.1 µW)
      - extracted core
    * - Power of the analog part with en low, 90 to 100 ms into the power-down; sequencer
-       excluded, not measured with en low (65.4 µW at 200 kS/s)
+       excluded: not measured with en low, 65.4 µW at 200 kS/s
      - ≤ 1 µW at typical
      - 0.0191 µW
      - (1.6 µW)
@@ -601,10 +601,9 @@ typical corner the convert bench routes it with the flow script, replays the con
 on the routed netlist in Icarus over the same conversions, and reads its power with OpenSTA from that
 activity, the flow's parasitics and the typical Liberty. The kit's Liberty sets do not match the slow
 and fast corners, so the totals there are the analog part's. The replay holds lp low and en high, so
-the sequencer is measured at 200 kS/s alone: the 20 kS/s column, the power-down row and the energy and
-Walden figures at 20 kS/s count the analog part and leave the sequencer out. Its clock runs in both
-states, because the sequencer reads lp and en on the clock, so the converter's whole power at 20 kS/s
-and with en low is not known, and the 1 µW row with en low holds for the analog part alone.
+the sequencer is measured at 200 kS/s alone, and the figures at 20 kS/s and with en low are the analog
+part's. Its clock runs in both states, because the sequencer reads lp and en on the clock, so the
+converter's whole power in them is not known.
 
 Model
 -----
@@ -889,6 +888,7 @@ in a converter run. The analog part's power with en low at the slow and fast cor
 3.04 µW, lies above the 1 µW that the typical corner is held to. The sequencer's power at 20 kS/s and
 with en low is not measured (see Power).
 
-CI does not meet its own budget of 180 core-minutes (269.3 in the run of commit 19b98d3, see the
-README, Run time), and the converter runs at 20 kS/s take more than their target of 25 minutes on one
-thread (33.6 to 34.5 min in that run). The item stands in ``signoff/pending``.
+CI does not meet its own budget of 180 core-minutes (269.3 to 344.0 in the runs of commits 19b98d3 to
+ac7ea88, see the README, Run time), one of those runs passed the 45-minute limit, and the converter
+runs at 20 kS/s take more than their target of 25 minutes on one thread (33.6 to about 45 min). The
+item stands in ``signoff/pending``.

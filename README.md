@@ -143,8 +143,8 @@ mismatch draws.
 | Model against transistors, largest code difference over the 16 inputs and zero | ≤ 1 LSB | 1 | 0 | 1 | model and extracted core | met |
 | Model against transistors, largest difference of the 16-bit estimate, in steps of 2^−14 V (project row) | ≤ 28 | 22 | 2 | 22 | model and extracted core | met |
 | 20 kS/s: DC error of 8 inputs over ±0.95 V after the mode's zero code (project row) | ≤ 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | extracted core | met |
-| 20 kS/s: power of the analog part, supply and references, eight whole frames; sequencer excluded, not measured at 20 kS/s (65.4 µW at 200 kS/s) (project row) | ≤ 40 µW at typical | 24.6 µW | (19.2 µW) | (40.1 µW) | extracted core | met by the analog part |
-| Power of the analog part with en low, 90 to 100 ms into the power-down; sequencer excluded, not measured with en low (65.4 µW at 200 kS/s) (project row) | ≤ 1 µW at typical | 0.0191 µW | (1.6 µW) | (3.04 µW) | extracted core | met by the analog part |
+| 20 kS/s: power of the analog part, supply and references, eight whole frames; sequencer excluded: not measured at 20 kS/s, 65.4 µW at 200 kS/s (project row) | ≤ 40 µW at typical | 24.6 µW | (19.2 µW) | (40.1 µW) | extracted core | met by the analog part |
+| Power of the analog part with en low, 90 to 100 ms into the power-down; sequencer excluded: not measured with en low, 65.4 µW at 200 kS/s (project row) | ≤ 1 µW at typical | 0.0191 µW | (1.6 µW) | (3.04 µW) | extracted core | met by the analog part |
 | Settling after a wake, 0.05 % of a 1 V step (project row) | ≤ 400 ns | 238.6 ns | 314.7 ns | 180.0 ns | extracted core | met |
 | Bias within 1 % after a wake (project row) | ≤ 10 µs | 0.46 µs | 0.54 µs | 0.44 µs | extracted core | met |
 | 20 kS/s: output common mode less vcm at the sub-ADC's sampling instants of woken conversions (project row) | ±10 mV | −1.4 mV | 5.1 mV | −3.7 mV | extracted core | met |
@@ -221,19 +221,19 @@ The whole of `.ci/run` on the clean clone of commit 19b98d3, which counts the ro
 power row, took 2,164 s (36 min) of wall time and 269.3 core-minutes on this idle 8-core machine. The
 convert bench at the typical corner now routes the sequencer with the flow script on one thread beside
 its converter runs (10.3 minutes in CI, ending 23 minutes before the 20 kS/s converter run), and the
-flow bench runs on one thread instead of eight, which on this machine took 4.7 core-minutes against
-9.8 for the same netlist, so the saving pays for the convert bench's route. The 20 kS/s converter
-runs took 33.6 to 34.5 minutes in this run and set its length, past their 25-minute target. The run
-of commit e1af158, which changes only the flow script's temporary folder and a test, took 2,469 s
-(41 min) and 305.1 core-minutes on the same idle machine with every figure the same, its 20 kS/s
-converter runs 39.1 to 39.5 minutes. The run of commit 102d66b, which changes only a line's wrapping
-and the pending list, took 2,788 s (46.5 min) and 344.0 core-minutes with every figure the same, its
-20 kS/s converter runs about 45 minutes: past the 45-minute limit. The same work took 269.3 to 344.0
-core-minutes in these three runs, so the machine's speed moved by a quarter between them, and the
-20 kS/s converter run, on one thread, sets CI's length. The run of commit ac7ea88, which changes only
-the README and the datasheet, took 2,617 s (43.6 min) and 323.2 core-minutes with every figure the
-same, its 20 kS/s converter runs 40.7 to 41.8 minutes. CI is past its 30-minute aim in every run and
-past its 45-minute limit in one, and the item stays in `signoff/pending`.
+flow bench runs on one thread instead of eight, which on this machine took 4.7 core-minutes against 9.8
+for the same netlist, so the saving pays for the convert bench's route. The 20 kS/s converter runs took
+33.6 to 34.5 minutes in this run and set its length, past their 25-minute target. The run of commit
+e1af158, which changes only the flow script's temporary folder and a test, took 2,469 s (41 min) and
+305.1 core-minutes on the same idle machine with every figure the same, its 20 kS/s converter runs 39.1
+to 39.5 minutes. The run of commit 102d66b, which changes only a line's wrapping and the pending list,
+took 2,788 s (46.5 min) and 344.0 core-minutes with every figure the same, its 20 kS/s converter runs
+about 45 minutes: past the 45-minute limit. The run of commit ac7ea88, which changes only the README
+and the datasheet, took 2,617 s (43.6 min) and 323.2 core-minutes with every figure the same, its 20
+kS/s converter runs 40.7 to 41.8 minutes. The same work took 269.3 to 344.0 core-minutes in these four
+runs, so the machine's speed moved by a quarter between them, and the 20 kS/s converter run, on one
+thread, sets CI's length. CI is past its 30-minute aim in every run and past its 45-minute limit in
+one, and the item stays in `signoff/pending`.
 
 The whole of `.ci/run` on the clean clone of commit a4a0b96, which adds the 20 kS/s mode, took 2,485 s
 (41 min) of wall time and 304.7 core-minutes on this idle 8-core machine, against 1,456 s and 184.7
