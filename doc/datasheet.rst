@@ -888,7 +888,7 @@ in a converter run. The analog part's power with en low at the slow and fast cor
 3.04 µW, lies above the 1 µW that the typical corner is held to. The sequencer's power at 20 kS/s and
 with en low is not measured (see Power).
 
-CI does not meet its own budget of 180 core-minutes (269.3 to 344.0 in the runs of commits 19b98d3 to
-ac7ea88, see the README, Run time), one of those runs passed the 45-minute limit, and the converter
-runs at 20 kS/s take more than their target of 25 minutes on one thread (33.6 to about 45 min). The
-item stands in ``signoff/pending``.
+CI does not meet its own budget of 180 core-minutes (269.3 to 357.8 in the runs of commits 19b98d3 to
+92f8aa8, see the README, Run time), two of those runs passed the 45-minute limit, and the converter
+runs at 20 kS/s take more than their target of 25 minutes on one thread (33.6 to 46.1 min). The item
+stands in ``signoff/pending``.

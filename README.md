@@ -230,10 +230,12 @@ to 39.5 minutes. The run of commit 102d66b, which changes only a line's wrapping
 took 2,788 s (46.5 min) and 344.0 core-minutes with every figure the same, its 20 kS/s converter runs
 about 45 minutes: past the 45-minute limit. The run of commit ac7ea88, which changes only the README
 and the datasheet, took 2,617 s (43.6 min) and 323.2 core-minutes with every figure the same, its 20
-kS/s converter runs 40.7 to 41.8 minutes. The same work took 269.3 to 344.0 core-minutes in these four
-runs, so the machine's speed moved by a quarter between them, and the 20 kS/s converter run, on one
-thread, sets CI's length. CI is past its 30-minute aim in every run and past its 45-minute limit in
-one, and the item stays in `signoff/pending`.
+kS/s converter runs 40.7 to 41.8 minutes. The run of commit 92f8aa8, which changes only the README and
+the datasheet, took 2,902 s (48.4 min) and 357.8 core-minutes with every figure the same, its 20 kS/s
+converter runs 45.6 to 46.1 minutes: past the 45-minute limit. The same work took 269.3 to 357.8
+core-minutes in these five runs, so the machine's speed moved by a third between them, and the 20
+kS/s converter run, on one thread, sets CI's length. CI is past its 30-minute aim in every run and past
+its 45-minute limit in two, and the item stays in `signoff/pending`.
 
 The whole of `.ci/run` on the clean clone of commit a4a0b96, which adds the 20 kS/s mode, took 2,485 s
 (41 min) of wall time and 304.7 core-minutes on this idle 8-core machine, against 1,456 s and 184.7
