@@ -6,7 +6,8 @@ differential input into a 10-bit code at 200 kS/s from one supply of 1.62 to 1.9
 The clock, the references and the common-mode voltages are supplied by the host, and there is no trim.
 A 20 kS/s mode powers the bias, the amplifier and the ladder down between conversions, and a
 power-down pin holds them down for as long as the host holds it low. The sequencer keeps its clock in
-both, and its power is measured at 200 kS/s alone (see Power).
+both, and with it counted the converter fails the power rows of the mode and of the power-down (see
+Power).
 
 The converter uses adaptive sub-ranging, as described in K. Jędrzejewski, "The Matlab Toolbox for
 Simulation Analysis and Design Support of New Adaptive Sub-ranging A/D Converters", sections II and III.
@@ -502,15 +503,15 @@ the standby bench (``benches/standby.sp``, 100 ms into a power-down).
      - 9.645
      - 9.623
      - model
-   * - Power of the analog part, supply and references, over eight whole frames; sequencer
-       excluded: not measured at 20 kS/s, 65.4 µW at 200 kS/s
+   * - Power of the analog part, supply and references, over eight whole frames; the converter
+       fails the row with the sequencer counted
      - ≤ 40 µW at typical
      - 24.6 µW
      - (19.2 µW)
      - (40.1 µW)
      - extracted core
-   * - Power of the analog part with en low, 90 to 100 ms into the power-down; sequencer
-       excluded: not measured with en low, 65.4 µW at 200 kS/s
+   * - Power of the analog part with en low, 90 to 100 ms into the power-down; the converter
+       fails the row with the sequencer counted
      - ≤ 1 µW at typical
      - 0.0191 µW
      - (1.6 µW)
@@ -583,13 +584,13 @@ credited.
      - not measured
    * - Total
      - 332.9 µW
-     - 24.6 µW, analog part alone, sequencer not measured
+     - above the 40 µW limit with the sequencer counted (analog part 24.6 µW)
    * - Energy a conversion
      - 1.66 nJ
-     - 1.23 nJ, sequencer not measured
+     - not known, the total being above 40 µW (analog part 1.23 nJ)
    * - Walden figure of merit, P / (2^ENOB · fs), with the model ENOB of the row above
      - 2.08 pJ (ENOB 9.644)
-     - 1.54 pJ (ENOB 9.644), sequencer not measured
+     - not known, the total being above 40 µW (analog part 1.54 pJ, ENOB 9.644)
 
 At 20 kS/s the amplifier and bias draw their full current for the 100 cycles of each conversion and the
 ladder for its last 60, and the rest of the frame costs the analog part only leakage. The 200 kS/s
@@ -601,9 +602,12 @@ typical corner the convert bench routes it with the flow script, replays the con
 on the routed netlist in Icarus over the same conversions, and reads its power with OpenSTA from that
 activity, the flow's parasitics and the typical Liberty. The kit's Liberty sets do not match the slow
 and fast corners, so the totals there are the analog part's. The replay holds lp low and en high, so
-the sequencer is measured at 200 kS/s alone, and the figures at 20 kS/s and with en low are the analog
-part's. Its clock runs in both states, because the sequencer reads lp and en on the clock, so the
-converter's whole power in them is not known.
+the figures at 20 kS/s and with en low are the analog part's. With the sequencer counted the converter
+fails the 40 µW row at 20 kS/s and the 1 µW row with en low: the sequencer reads lp and en on the
+clock, so its clock runs in both states, and its clock tree, its clock gates and the registers that
+take every edge keep drawing. No project run measures the sequencer there; a gate-level replay of the
+routed sequencer with lp high and with en low, outside the project's benches, put the converter above
+both limits.
 
 Model
 -----
@@ -885,8 +889,9 @@ At 20 kS/s the CMFB gate goes below ground for a moment at every wake, as in an 
 outputs swing while the bias returns, and the woken track's refresh restores the charge (design notes,
 CMFB charge lost at every wake). A clamped code followed by a gap was checked in the logic alone, not
 in a converter run. The analog part's power with en low at the slow and fast corners, 1.6 µW and
-3.04 µW, lies above the 1 µW that the typical corner is held to. The sequencer's power at 20 kS/s and
-with en low is not measured (see Power).
+3.04 µW, lies above the 1 µW that the typical corner is held to. With the sequencer counted the
+converter fails the power rows at 20 kS/s and with en low, because the sequencer's clock keeps running
+(see Power).
 
 CI does not meet its own budget of 180 core-minutes (269.3 to 357.8 in the runs of commits 19b98d3 to
 92f8aa8, see the README, Run time), two of those runs passed the 45-minute limit, and the converter

@@ -291,7 +291,10 @@ Power-cycling at the full clock chosen over a scaled bias
    the track and the first amplification. That settled the choice: the bias cell has a power-down,
    the ladder a switch at each end, and the sequencer idles for 900 cycles after each conversion.
    The converter run at 20 kS/s in the CI run of commit a4a0b96 (extracted core) drew 24.6 µW at
-   typical, 19.2 µW at slow and 40.1 µW at fast.
+   typical, 19.2 µW at slow and 40.1 µW at fast. Estimate and run count the analog part alone. The
+   sequencer's clock runs through every gap and with en low, and with the sequencer counted the
+   converter fails the mode's 40 µW row and the 1 µW row with en low. No fix is made yet; the item is
+   open in ``signoff/pending``.
 
 CMFB charge lost at every wake
    In the same exploratory run, with the outputs held at vcm through the power-down and released at

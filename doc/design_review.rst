@@ -528,3 +528,9 @@ Review of the power count
      - minor
      - Clock gates on every register group, a clkbuf_2 clock tree.
      - Power row, with the sequencer's replayed power.
+   * - P2
+     - With lp high or en low the sequencer's clock runs; its clock tree, clock gates and every-edge
+       registers put the converter above both power rows.
+     - serious
+     - Both rows stated as failed with it counted; open in ``signoff/pending``.
+     - Not yet covered.

@@ -143,8 +143,8 @@ mismatch draws.
 | Model against transistors, largest code difference over the 16 inputs and zero | ≤ 1 LSB | 1 | 0 | 1 | model and extracted core | met |
 | Model against transistors, largest difference of the 16-bit estimate, in steps of 2^−14 V (project row) | ≤ 28 | 22 | 2 | 22 | model and extracted core | met |
 | 20 kS/s: DC error of 8 inputs over ±0.95 V after the mode's zero code (project row) | ≤ 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | extracted core | met |
-| 20 kS/s: power of the analog part, supply and references, eight whole frames; sequencer excluded: not measured at 20 kS/s, 65.4 µW at 200 kS/s (project row) | ≤ 40 µW at typical | 24.6 µW | (19.2 µW) | (40.1 µW) | extracted core | met by the analog part |
-| Power of the analog part with en low, 90 to 100 ms into the power-down; sequencer excluded: not measured with en low, 65.4 µW at 200 kS/s (project row) | ≤ 1 µW at typical | 0.0191 µW | (1.6 µW) | (3.04 µW) | extracted core | met by the analog part |
+| 20 kS/s: power of the analog part, supply and references, eight whole frames; the converter fails the row with the sequencer counted (project row) | ≤ 40 µW at typical | 24.6 µW | (19.2 µW) | (40.1 µW) | extracted core | met by the analog part, failed with the sequencer counted |
+| Power of the analog part with en low, 90 to 100 ms into the power-down; the converter fails the row with the sequencer counted (project row) | ≤ 1 µW at typical | 0.0191 µW | (1.6 µW) | (3.04 µW) | extracted core | met by the analog part, failed with the sequencer counted |
 | Settling after a wake, 0.05 % of a 1 V step (project row) | ≤ 400 ns | 238.6 ns | 314.7 ns | 180.0 ns | extracted core | met |
 | Bias within 1 % after a wake (project row) | ≤ 10 µs | 0.46 µs | 0.54 µs | 0.44 µs | extracted core | met |
 | 20 kS/s: output common mode less vcm at the sub-ADC's sampling instants of woken conversions (project row) | ±10 mV | −1.4 mV | 5.1 mV | −3.7 mV | extracted core | met |
@@ -173,11 +173,13 @@ run's decisions on the routed netlist in Icarus over the same conversions, and a
 OpenSTA reads from that activity, the flow's parasitics and the typical Liberty (analog part 267.45 µW,
 sequencer 65.42 µW: clock tree 18.30, flip-flops 23.31, logic 23.81). At slow and fast the kit has no
 Liberty set at the corner's supply and temperature, so only the analog part is printed. The replay
-holds lp low and en high, so the sequencer is not measured at 20 kS/s or with en low, where its clock
-still runs: the 20 kS/s and standby rows count the analog part alone, and the converter's whole power
-in those states is not known. The model's figures come from the Python model with the parameters of
-that corner's block runs, printed by the convert bench and kept in `records/model.md` with the model's
-INL, DNL and ENOB against amplitude. The estimate row's limit of 28 steps follows from the model's
+holds lp low and en high, so the 20 kS/s and standby rows count the analog part alone. With the
+sequencer counted the converter fails both rows: the sequencer's clock runs with lp high and with en
+low, and its clock tree, clock gates and the registers that take every edge keep drawing. No project
+run measures the sequencer there; a gate-level replay of the routed sequencer with lp high and with en
+low, outside the project's benches, put the converter above both limits. The model's figures come
+from the Python model with the parameters of that corner's block runs, printed by the convert bench
+and kept in `records/model.md` with the model's INL, DNL and ENOB against amplitude. The estimate row's limit of 28 steps follows from the model's
 error terms (datasheet, Model): where model and transistors take other decisions, their estimates part
 by whole steps of the rebuild, 22 where only the last decision differs. Every bench's measurement has a
 known-answer test in `tests/`, the deck's own control section run by pytest on an ideal circuit in
