@@ -893,7 +893,7 @@ in a converter run. The analog part's power with en low at the slow and fast cor
 converter fails the power rows at 20 kS/s and with en low, because the sequencer's clock keeps running
 (see Power).
 
-CI does not meet its own budget of 180 core-minutes (269.3 to 357.8 in the runs of commits 19b98d3 to
-92f8aa8, see the README, Run time), two of those runs passed the 45-minute limit, and the converter
-runs at 20 kS/s take more than their target of 25 minutes on one thread (33.6 to 46.1 min). The item
+CI does not meet its own budget of 180 core-minutes (255.4 to 357.8 in the runs of commits 19b98d3 to
+7ba0874, see the README, Run time), two of those runs passed the 45-minute limit, and the converter
+runs at 20 kS/s take more than their target of 25 minutes on one thread (31.5 to 46.1 min). The item
 stands in ``signoff/pending``.

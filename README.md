@@ -234,10 +234,13 @@ about 45 minutes: past the 45-minute limit. The run of commit ac7ea88, which cha
 and the datasheet, took 2,617 s (43.6 min) and 323.2 core-minutes with every figure the same, its 20
 kS/s converter runs 40.7 to 41.8 minutes. The run of commit 92f8aa8, which changes only the README and
 the datasheet, took 2,902 s (48.4 min) and 357.8 core-minutes with every figure the same, its 20 kS/s
-converter runs 45.6 to 46.1 minutes: past the 45-minute limit. The same work took 269.3 to 357.8
-core-minutes in these five runs, so the machine's speed moved by a third between them, and the 20
-kS/s converter run, on one thread, sets CI's length. CI is past its 30-minute aim in every run and past
-its 45-minute limit in two, and the item stays in `signoff/pending`.
+converter runs 45.6 to 46.1 minutes: past the 45-minute limit. The run of commit 7ba0874, which
+changes only documents and the about text of four sign-off rows, took 2,033 s (33.9 min) and 255.4
+core-minutes with every figure the same, its 20 kS/s converter runs 31.5 to 32.4 minutes. The same
+work took 255.4 to 357.8 core-minutes in these six runs, so the machine's speed moved by about 40 %
+between them, and the 20 kS/s converter run, on one thread, sets CI's length. CI is past its
+30-minute aim in every run and past its 45-minute limit in two, and the item stays in
+`signoff/pending`.
 
 The whole of `.ci/run` on the clean clone of commit a4a0b96, which adds the 20 kS/s mode, took 2,485 s
 (41 min) of wall time and 304.7 core-minutes on this idle 8-core machine, against 1,456 s and 184.7
