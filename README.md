@@ -179,8 +179,8 @@ low, and its clock tree, clock gates and the registers that take every edge keep
 run measures the sequencer there; a gate-level replay of the routed sequencer with lp high and with en
 low, outside the project's benches, put the converter above both limits. The model's figures come
 from the Python model with the parameters of that corner's block runs, printed by the convert bench
-and kept in `records/model.md` with the model's INL, DNL and ENOB against amplitude. The estimate row's limit of 28 steps follows from the model's
-error terms (datasheet, Model): where model and transistors take other decisions, their estimates part
+and kept in `records/model.md` with the model's INL, DNL and ENOB against amplitude. The estimate
+row's limit of 28 steps follows from the model's error terms (datasheet, Model): where model and transistors take other decisions, their estimates part
 by whole steps of the rebuild, 22 where only the last decision differs. Every bench's measurement has a
 known-answer test in `tests/`, the deck's own control section run by pytest on an ideal circuit in
 seconds, and so do the post scripts, the convert bench's model comparison and the flow script's reading
@@ -219,26 +219,24 @@ taps, 132 flip-flops and 6 clock gates) with 10,981 µm² of cells on a 27,159 �
 
 ## Run time
 
-The whole of `.ci/run` on the clean clone of commit 19b98d3, which counts the routed sequencer in the
-power row, took 2,164 s (36 min) of wall time and 269.3 core-minutes on this idle 8-core machine. The
-convert bench at the typical corner now routes the sequencer with the flow script on one thread beside
-its converter runs (10.3 minutes in CI, ending 23 minutes before the 20 kS/s converter run), and the
-flow bench runs on one thread instead of eight, which on this machine took 4.7 core-minutes against 9.8
-for the same netlist, so the saving pays for the convert bench's route. The 20 kS/s converter runs took
-33.6 to 34.5 minutes in this run and set its length, past their 25-minute target. The run of commit
-e1af158, which changes only the flow script's temporary folder and a test, took 2,469 s (41 min) and
-305.1 core-minutes on the same idle machine with every figure the same, its 20 kS/s converter runs 39.1
-to 39.5 minutes. The run of commit 102d66b, which changes only a line's wrapping and the pending list,
-took 2,788 s (46.5 min) and 344.0 core-minutes with every figure the same, its 20 kS/s converter runs
-about 45 minutes: past the 45-minute limit. The run of commit ac7ea88, which changes only the README
-and the datasheet, took 2,617 s (43.6 min) and 323.2 core-minutes with every figure the same, its 20
-kS/s converter runs 40.7 to 41.8 minutes. The run of commit 92f8aa8, which changes only the README and
-the datasheet, took 2,902 s (48.4 min) and 357.8 core-minutes with every figure the same, its 20 kS/s
-converter runs 45.6 to 46.1 minutes: past the 45-minute limit. The run of commit 7ba0874, which
-changes only documents and the about text of four sign-off rows, took 2,033 s (33.9 min) and 255.4
-core-minutes with every figure the same, its 20 kS/s converter runs 31.5 to 32.4 minutes. The same
-work took 255.4 to 357.8 core-minutes in these six runs, so the machine's speed moved by about 40 %
-between them, and the 20 kS/s converter run, on one thread, sets CI's length. CI is past its
+Commit 19b98d3 counts the routed sequencer in the power row. The convert bench at the typical corner
+now routes the sequencer with the flow script on one thread beside its converter runs (10.3 minutes in
+CI, ending 23 minutes before the 20 kS/s converter run), and the flow bench runs on one thread instead
+of eight, which on this machine took 4.7 core-minutes against 9.8 for the same netlist, so the saving
+pays for the convert bench's route. The runs of that commit and of
+the later ones that change no figure, each on a clean clone on this idle 8-core machine:
+
+| Commit | Change | Wall time | Core-minutes | 20 kS/s converter runs |
+|---|---|---|---|---|
+| 19b98d3 | counts the routed sequencer in the power row | 2,164 s (36.1 min) | 269.3 | 33.6 to 34.5 min |
+| e1af158 | the flow script's temporary folder and a test | 2,469 s (41.2 min) | 305.1 | 39.1 to 39.5 min |
+| 102d66b | a line's wrapping and the pending list | 2,788 s (46.5 min) | 344.0 | about 45 min |
+| ac7ea88 | README and datasheet | 2,617 s (43.6 min) | 323.2 | 40.7 to 41.8 min |
+| 92f8aa8 | README and datasheet | 2,902 s (48.4 min) | 357.8 | 45.6 to 46.1 min |
+| 7ba0874 | documents and the about text of four sign-off rows | 2,033 s (33.9 min) | 255.4 | 31.5 to 32.4 min |
+
+Every figure was the same in all six. The machine's speed moved by about 40 % between them, and the
+20 kS/s converter run, on one thread and past its 25-minute target, sets CI's length. CI is past its
 30-minute aim in every run and past its 45-minute limit in two, and the item stays in
 `signoff/pending`.
 
