@@ -894,6 +894,6 @@ converter fails the power rows at 20 kS/s and with en low, because the sequencer
 (see Power).
 
 CI does not meet its own budget of 180 core-minutes (255.4 to 357.8 in the runs of commits 19b98d3 to
-7ba0874, see the README, Run time), two of those runs passed the 45-minute limit, and the converter
+e229cd9, see the README, Run time), two of those runs passed the 45-minute limit, and the converter
 runs at 20 kS/s take more than their target of 25 minutes on one thread (31.5 to 46.1 min). The item
 stands in ``signoff/pending``.

@@ -234,8 +234,9 @@ the later ones that change no figure, each on a clean clone on this idle 8-core 
 | ac7ea88 | README and datasheet | 2,617 s (43.6 min) | 323.2 | 40.7 to 41.8 min |
 | 92f8aa8 | README and datasheet | 2,902 s (48.4 min) | 357.8 | 45.6 to 46.1 min |
 | 7ba0874 | documents and the about text of four sign-off rows | 2,033 s (33.9 min) | 255.4 | 31.5 to 32.4 min |
+| e229cd9 | README and pending list | 2,338 s (39.0 min) | 288.2 | 36.4 to 37.6 min |
 
-Every figure was the same in all six. The machine's speed moved by about 40 % between them, and the
+Every figure was the same in all seven. The machine's speed moved by about 40 % between them, and the
 20 kS/s converter run, on one thread and past its 25-minute target, sets CI's length. CI is past its
 30-minute aim in every run and past its 45-minute limit in two, and the item stays in
 `signoff/pending`.
